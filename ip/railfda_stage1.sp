@@ -33,14 +33,4 @@ XMncn ngate_n nbc sinkn VSS sky130_fd_pr__nfet_g5v0d10v5 w=416 l=1 nf=16 ad=120.
 XMskp sinkp nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=416 l=1 nf=16 ad=120.6 as=120.6 pd=9.28 ps=61.28   $ sink, at the density of the nb line; 334 uA, gm/ID 13.3 at L 1u, table tt
 XMskn sinkn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=416 l=1 nf=16 ad=120.6 as=120.6 pd=9.28 ps=61.28   $ as XMskp
 
-* WIRE LOADS, ESTIMATED
-Cwfp foldp VSS 25f
-Cwfn foldn VSS 25f
-Cwpp pgate_p VSS 20f
-Cwpn pgate_n VSS 20f
-Cwnp ngate_p VSS 20f
-Cwnn ngate_n VSS 20f
-Cwtail tail VSS 15f
-Cwcmc cmc VSS 30f
-
 .ends railfda_stage1
