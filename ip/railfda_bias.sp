@@ -30,29 +30,30 @@ XMmdp slow MODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 XMmdn slow nmirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ pull-down from the core, 2 uA, so no logic nfet sits fully on in fast mode
 XMmdq slow pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ minimum size, holds slow high in power-down
 
-* PBC REPLICA
-* Six resistor units under a pfet diode set pbc so the folding sources keep about
-* 0.4 V of Vsd.
-XMyn pbc nmirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=1 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66   $ pbc replica leg, copy of XMcn1; 11 uA, gm/ID 13.1 at L 1u, table tt
-XMyp pbc pbc yrep VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58   $ pbc diode, over six resistor units; 11 uA, gm/ID 10.5 at L 1u, table tt
-XRy1 VDD yrep1 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRy2 yrep1 yrep2 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRy3 yrep2 yrep3 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRy4 yrep3 yrep4 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRy5 yrep4 yrep5 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRy6 yrep5 yrep VSS sky130_fd_pr__res_high_po w=1 l=18.6
+* PBC LINE
+* A Sooch stack at the folding cascodes' density: the narrow lower pfet sits in triode, so
+* every device under a pbc cascode keeps its saturation voltage plus a margin that follows
+* the overdrive rather than I R. The stack current follows MODE like stage 1, and its sink
+* comes from an uncascoded diode, so pbc never waits for a line that needs pbc.
+XMws1 wtop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ dummy of a mode switch, on, half size for a half unit
+XMwm1 w pmirror wtop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58   $ w leg, half unit in both modes; 5 uA, gm/ID 8.3 at L 2u, table tt
+XMws2 wtop2 slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 nf=3 ad=2.175 as=2.175 pd=1.74 ps=6.74   $ mode switch of three half units, off in low power
+XMwm2 w pmirror wtop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=33 l=2 nf=3 ad=9.57 as=9.57 pd=1.74 ps=12.74   $ w leg, three half units, fast only; 15 uA, gm/ID 8.3 at L 2u, table tt
+XMwd w w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ w diode, at the density of the nb line; 20 uA, gm/ID 13.3 at L 1u, table tt
+XMyn pbc w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ stack sink, copy of XMwd; 20 uA, gm/ID 13.3 at L 1u, table tt
+XMyc pbc pbc ytri VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16   $ upper stack pfet, at the density of the folding cascodes; 20 uA, gm/ID 9.0 at L 1u, table tt
+XMyt ytri pbc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.4 l=1 nf=1 ad=0.986 as=0.986 pd=4.98 ps=4.98   $ lower stack pfet, a sixth of XMyc, in triode; its Vsd is the folding sources' Vsd
 
-* NBC REPLICA
-* Five resistor units under an nfet diode set nbc so the sinks keep about 0.35 V of Vds.
-XMxs xtop VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58   $ dummy of a mode switch, on
-XMxm xleg pmirror xtop VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=1.16 ps=23.16   $ nbc replica leg, core pfet unit; 10 uA, gm/ID 8.3 at L 2u, table tt
-XMxc nbc pbc xleg VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=1 nf=2 ad=3.19 as=3.19 pd=1.16 ps=12.16   $ cascode of the nbc leg; 10 uA, gm/ID 9.7 at L 1u, table tt
-XMxn nbc nbc xrep VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=9.58 ps=9.58   $ nbc replica diode over its resistor; 10 uA, gm/ID 12.5 at L 1u, table tt
-XRx1 xrep xrep1 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRx2 xrep1 xrep2 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRx3 xrep2 xrep3 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRx4 xrep3 xrep4 VSS sky130_fd_pr__res_high_po w=1 l=18.6
-XRx5 xrep4 VSS VSS sky130_fd_pr__res_high_po w=1 l=18.6
+* NBC LINE
+* The same stack in nfets at the density of the sink cascodes, fed by a PMOS leg that
+* follows MODE.
+XMxs1 xtop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ dummy of a mode switch, on, half size for a half unit
+XMxm1 xleg pmirror xtop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58   $ nbc leg, half unit in both modes; 5 uA, gm/ID 8.3 at L 2u, table tt
+XMxs2 xtop2 slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 nf=3 ad=2.175 as=2.175 pd=1.74 ps=6.74   $ mode switch of three half units, off in low power
+XMxm2 xleg pmirror xtop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=33 l=2 nf=3 ad=9.57 as=9.57 pd=1.74 ps=12.74   $ nbc leg, three half units, fast only; 15 uA, gm/ID 8.3 at L 2u, table tt
+XMxc nbc pbc xleg VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=1 nf=2 ad=6.38 as=6.38 pd=1.16 ps=23.16   $ cascode of the nbc leg; 20 uA, gm/ID 9.7 at L 1u, table tt
+XMxu nbc nbc xtri VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ upper stack nfet, at the density of the sink cascodes; 20 uA, gm/ID 13.9 at L 1u, table tt
+XMxl xtri nbc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ lower stack nfet, a tenth of XMxu, in triode; its Vds is the sinks' Vds
 
 * NB LINE
 * Four units in fast mode, one in low power: MODE only opens pfets in the PMOS legs.
@@ -92,6 +93,7 @@ XMbp iabp nbc iabpsink VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=2 ad=14.5 as
 XMzp pmirror pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ power-down switch, minimum size
 XMzn nmirror PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58   $ power-down switch, minimum size
 XMzb nb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ discharges the nb gate load in power-down
+XMzw w PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58   $ power-down switch, minimum size
 XMzc nbc PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ discharges the cascode gates in power-down
 XMza nab PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58   $ power-down switch, minimum size
 XMzq pb pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58   $ charges the folding-source gates in power-down
