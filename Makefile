@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: main test tables pytest signoff sim plots clean
+.PHONY: main test tables pytest signoff sim plots crossings clean
 
 # MAIN JOB
 main: tables
@@ -29,6 +29,13 @@ sim:
 
 plots:
 	$(PYTHON) tools/plots.py
+
+# Every bench once at the crossings of the specification's ranges, outside CI. A sample
+# count of one gives the mismatch rows a single seeded draw.
+CROSSINGS := ff_hot_rlow,ff_hot_rhigh,ss_cold_rlow,ff_cold_rhigh
+crossings: tables
+	signoff sim benches/crossings.toml loop cmloop icmr psrr thd supply function startup noise settle offset \
+		--corner $(CROSSINGS) --samples 1 --out build/crossings
 
 clean:
 	rm -rf build
