@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: main test tables pytest signoff sim plots clean
+.PHONY: main test tables pytest layout signoff sim plots clean
 
 # MAIN JOB
 main: tables
@@ -10,13 +10,16 @@ main: tables
 	cat build/signoff/railfda/spec/table.md
 
 # CI
-test: tables pytest signoff
+test: tables pytest layout signoff
 
 tables:
 	$(PYTHON) tools/gmid.py --corner all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON) layout/railfda_stage1.py build/layout/railfda_stage1.gds
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
