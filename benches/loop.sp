@@ -31,7 +31,13 @@ xtian vdd 0 inpt innt outpt outnt vocm mode pd railfda
 xloadtp outpt sar platetp sar_sample
 xloadtn outnt sar platetn sar_sample
 
+* Signoff swaps in the cells that a configuration lists and keeps these copies of the
+* others, so a configuration that lists only the drawn first stage still has every block.
 .include ../ip/railfda.sp
+.include ../ip/railfda_bias.sp
+.include ../ip/railfda_outstage.sp
+.include ../ip/railfda_cmfb.sp
+.include ../ip/railfda_comp.sp
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 
