@@ -30,8 +30,9 @@ signoff:
 sim:
 	signoff sim signoff/railfda.toml $(BENCH) --corner $(CORNER)
 
-plots:
+plots: layout
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plot_layout.py build/layout/railfda_stage1.gds --output doc/plots/stage1_layout.png
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ The circuit is hand-written SPICE in `ip/`, one leaf cell per file, and `ip/rail
 
 ## Results
 
-Figures at tt from the run `signoff run signoff/railfda.toml` of 2026-12-24 (the CI run of the same sources gives the same figures). Every figure comes from the schematic: no block is drawn yet, so no figure is from an extracted layout. The worst corner is the least favourable of tt, ss_hot, ff_cold and ss_cold. Where a row covers both modes, the tt column gives fast and low power.
+Figures at tt from the run `signoff run signoff/railfda.toml` of 2026-12-24 (the CI run of the same sources gives the same figures). Every figure in this table comes from the schematic. The first stage is drawn (see below), but `signoff/railfda.toml` still simulates its schematic. The worst corner is the least favourable of tt, ss_hot, ff_cold and ss_cold. Where a row covers both modes, the tt column gives fast and low power.
 
 | row | limit | tt (fast / low power) | worst corner | view |
 |---|---|---|---|---|
@@ -59,6 +59,29 @@ The run ends in SIGNOFF OPEN, because the model row is still open. The open item
 
 The plots are made by `make plots` from the loop and settle benches at tt (schematic).
 
+## First-stage layout
+
+The first stage is drawn by `layout/railfda_stage1.py`, a gdstk script that reads the w, l and nf of every device from `ip/railfda_stage1.sp`, so a resize redraws it. `make layout` writes `build/layout/railfda_stage1.gds`, which is built in CI and never committed. The cell is 61.7 x 136.6 um and holds, from VSS up:
+- the NMOS sinks and their cascodes, in two rows with the p and n units interleaved;
+- the native pair as a two-dimensional common centroid (ABBA over BAAB) with a dummy at each row end, between the two halves of the tail, in one p-tap guard ring;
+- the PMOS cascodes (pcp on the left half, pcn mirrored on the right) and the interleaved rows of the fixed and steered folding sources, in one n-well with its own tap ring.
+
+Each row has met2 straps across it, and met3 trunks join the rows at mirrored positions, so foldp and foldn, pgate_p and pgate_n, and ngate_p and ngate_n carry equal wiring. Every port is labelled on metal at the cell edge.
+
+Every source and drain stripe is drawn 0.29 um long (one contact and 0.06 um to each gate) in all three device types. A stripe between two fingers is shared by both.
+
+`signoff/railfda_stage1.toml` judges the drawing on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction, and the DC gain row with the extracted stage and the other blocks as schematics at every corner. Its planted fault gates the pair's dummies from INP, and LVS catches it. The last run gave:
+
+| check | result |
+|---|---|
+| DRC | no violation |
+| LVS | 19 devices and 13 ports match |
+| wiring capacitance | 1351 fF |
+| DC gain, worst of five corners and both modes | 82.3 dB (ss_hot_rlow, low power) |
+| planted fault | caught by LVS |
+
+![First-stage layout](doc/plots/stage1_layout.png)
+
 ## Ports
 
 | port | direction | function |
@@ -83,7 +106,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds the gm/ID tables, runs the pytest cases, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone took 107 s on 8 cores (2026-12-24), against an aim of 30 minutes.
+It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone took 107 s on 8 cores (2026-12-24), against an aim of 30 minutes, before the first-stage configuration was added. That configuration alone takes about 40 s on 3 cores.
 
 The main job, on a fresh machine:
 
@@ -101,5 +124,8 @@ It builds the tables at every corner, runs the sign-off and prints its table of 
 | `benches/` | one ngspice deck per bench, the SAR load, the gain-of-two network and the post scripts |
 | `model/` | waveform reading, harmonic and settling extraction used by the post scripts |
 | `tools/gmid.py` | gm/ID tables from ngspice sweeps, and the sizing lookup |
+| `layout/` | the layout script of the first stage |
+| `tools/plot_layout.py` | the picture of a GDS cell |
+| `tests/faults/` | the planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
 | `doc/` | design review, failure notes, plots |
