@@ -2,21 +2,24 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: main test tables pytest signoff sim plots crossings clean
+.PHONY: main test tables pytest layout signoff sim plots crossings clean
 
 # MAIN JOB
-main: tables
+main: tables layout
 	signoff run signoff/railfda.toml
 	cat build/signoff/railfda/spec/table.md
 
 # CI
-test: tables pytest signoff
+test: tables pytest layout signoff
 
 tables:
 	$(PYTHON) tools/gmid.py --corner all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON) layout/railfda_stage1.py build/layout/railfda_stage1.gds
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
@@ -27,13 +30,14 @@ signoff:
 sim:
 	signoff sim signoff/railfda.toml $(BENCH) --corner $(CORNER)
 
-plots:
+plots: layout
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plot_layout.py build/layout/railfda_stage1.gds --output doc/plots/stage1_layout.png
 
 # Every bench once at the crossings of the specification's ranges, outside CI. A sample
 # count of one gives the mismatch rows a single seeded draw.
 CROSSINGS := ff_hot_rlow,ff_hot_rhigh,ss_cold_rlow,ff_cold_rhigh
-crossings: tables
+crossings: tables layout
 	signoff sim benches/crossings.toml loop cmloop icmr psrr thd supply function startup noise settle offset \
 		--corner $(CROSSINGS) --samples 1 --out build/crossings
 
