@@ -34,7 +34,8 @@ XMmdq slow pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 * A Sooch stack at the folding cascodes' density: the narrow lower pfet sits in triode, so
 * every device under a pbc cascode keeps its saturation voltage plus a margin that follows
 * the overdrive rather than I R. The stack current follows MODE like stage 1, and its sink
-* comes from an uncascoded diode, so pbc never waits for a line that needs pbc.
+* comes from an uncascoded diode, so pbc never waits for a line that needs pbc. In low power
+* the lower pfet loses its fast part, which keeps the core-density legs under pbc saturated.
 XMws1 wtop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ dummy of a mode switch, on, half size for a half unit
 XMwm1 w pmirror wtop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58   $ w leg, half unit in both modes; 5 uA, gm/ID 8.3 at L 2u, table tt
 XMws2 wtop2 slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 nf=3 ad=2.175 as=2.175 pd=1.74 ps=6.74   $ mode switch of three half units, off in low power
@@ -42,16 +43,16 @@ XMwm2 w pmirror wtop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=33 l=2 nf=3 ad=9.57 as=
 XMwd w w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ w diode, at the density of the nb line; 20 uA, gm/ID 13.3 at L 1u, table tt
 XMyn pbc w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ stack sink, copy of XMwd; 20 uA, gm/ID 13.3 at L 1u, table tt
 XMyc pbc pbc ytri VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16   $ upper stack pfet, at the density of the folding cascodes; 20 uA, gm/ID 9.0 at L 1u, table tt
-XMyt ytri pbc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.4 l=1 nf=1 ad=0.986 as=0.986 pd=4.98 ps=4.98   $ lower stack pfet, a sixth of XMyc, in triode; its Vsd is the folding sources' Vsd
+XMyt ytri pbc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ lower stack pfet in triode, alone in low power; its Vsd is the folding sources' Vsd
+XMys yfast slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58   $ mode switch, off in low power
+XMyf ytri pbc yfast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=2.78 ps=2.78   $ fast part of the lower pfet, so both modes see about the same Vsd
 
 * NBC LINE
-* The same stack in nfets at the density of the sink cascodes, fed by a PMOS leg that
-* follows MODE.
-XMxs1 xtop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ dummy of a mode switch, on, half size for a half unit
-XMxm1 xleg pmirror xtop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58   $ nbc leg, half unit in both modes; 5 uA, gm/ID 8.3 at L 2u, table tt
-XMxs2 xtop2 slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 nf=3 ad=2.175 as=2.175 pd=1.74 ps=6.74   $ mode switch of three half units, off in low power
-XMxm2 xleg pmirror xtop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=33 l=2 nf=3 ad=9.57 as=9.57 pd=1.74 ps=12.74   $ nbc leg, three half units, fast only; 15 uA, gm/ID 8.3 at L 2u, table tt
-XMxc nbc pbc xleg VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=1 nf=2 ad=6.38 as=6.38 pd=1.16 ps=23.16   $ cascode of the nbc leg; 20 uA, gm/ID 9.7 at L 1u, table tt
+* The same stack in nfets at the density of the sink cascodes in fast mode. Its current
+* stays in low power, so the sinks then sit a little higher, where the NMOS side has room.
+XMxs1 xtop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=1.16 ps=11.16   $ dummy of a mode switch, on
+XMxm1 xleg pmirror xtop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=44 l=2 nf=4 ad=6.38 as=9.57 pd=2.32 ps=24.32   $ nbc leg, two units in both modes; 20 uA, gm/ID 8.3 at L 2u, table tt
+XMxc nbc pbc xleg VDD sky130_fd_pr__pfet_g5v0d10v5 w=88 l=1 nf=8 ad=25.52 as=25.52 pd=4.64 ps=26.64   $ cascode of the nbc leg, at the low-power density of the pbc stack, so XMxm1 keeps its Vsd in both modes; 20 uA, gm/ID 12.5 at L 1u, table tt
 XMxu nbc nbc xtri VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ upper stack nfet, at the density of the sink cascodes; 20 uA, gm/ID 13.9 at L 1u, table tt
 XMxl xtri nbc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ lower stack nfet, a tenth of XMxu, in triode; its Vds is the sinks' Vds
 
@@ -73,10 +74,9 @@ XMpd pstack pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 nf=3 ad=13.05 as=13
 
 * IABN SOURCE
 XMas1 atop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58   $ dummy of a mode switch, on
-XMam1 aleg pmirror atop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=1.16 ps=23.16   $ iabn leg, one unit in both modes; 10 uA, gm/ID 8.3 at L 2u, table tt
+XMam1 iabn pmirror atop1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=1.16 ps=23.16   $ iabn leg, one unit in both modes; 10 uA, gm/ID 8.3 at L 2u, table tt
 XMas2 atop2 slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32   $ mode switch of four units, off in low power
-XMam2 aleg pmirror atop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=88 l=2 nf=8 ad=25.52 as=25.52 pd=4.64 ps=26.64   $ iabn leg, four units, fast only; 40 uA, gm/ID 8.3 at L 2u, table tt
-XMac iabn pbc aleg VDD sky130_fd_pr__pfet_g5v0d10v5 w=55 l=1 nf=10 ad=15.95 as=15.95 pd=5.8 ps=16.8   $ cascode of the iabn output; 50 uA, gm/ID 9.3 at L 1u, table tt
+XMam2 iabn pmirror atop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=88 l=2 nf=8 ad=25.52 as=25.52 pd=4.64 ps=26.64   $ iabn leg, four units, fast only; 40 uA, gm/ID 8.3 at L 2u, table tt
 
 * IABP SINK
 XMbs1 btop1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08   $ dummy of a mode switch, on, half size for a half unit

@@ -11,9 +11,9 @@ XCsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ERROR PAIR
 * A rise of the sensed common mode draws more current from the cmc diode, which
 * turns the steered folding sources up and pulls both outputs down.
-XMcs cmc cms ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16   $ sense side, low gm/ID so the loop crosses near 25 MHz; 121 uA, gm/ID 5.9 at L 0.5u, table tt
-XMcr crep VOCM ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16   $ as XMcs
-XMct ctail nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 nf=20 ad=87 as=87 pd=11.6 ps=41.6   $ tail, twice the cmc diode current at balance; 242 uA, gm/ID 13.4 at L 1u, table tt
+XMcs cmc cms ctail VSS sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16   $ sense side, native so ctail sits near 1.0 V and the tail keeps its Vds at every corner; low gm/ID so the loop crosses near 20 MHz fast and keeps 60 degrees in low power; 121 uA, gm/ID 4.8 at L 1u, table tt
+XMcr crep VOCM ctail VSS sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16   $ as XMcs
+XMct ctail nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=289 l=1 nf=20 ad=83.81 as=83.81 pd=11.6 ps=40.5   $ tail, twice the cmc diode current at balance; its Vds sits near that of the stage 1 tail, so the two drift alike, and 3.7 % under 300 um centres the output common mode over the corners; 242 uA, gm/ID 13.4 at L 1u, table tt
 
 * LOADS
 * Cascoded diodes on the folding cascode line, so the cmc diode works at the Vsd of the

@@ -19,12 +19,13 @@ XRnn znn ngate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 * Switched onto pgate by a pfet when MODE is low. In fast mode a long pfet holds the
 * free plate at the DC level of pgate, so the plate never floats and a mode change
 * gives little glitch. The holder is over 1 Mohm, so it adds no load at 100 MHz.
-* 2.3 pF per side keeps the low-power phase margin near 60 degrees at the cold corners.
-XCxp OUTP xzp sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* 3.2 pF per side keeps the low-power phase margin above 60 degrees at the cold corners
+* with the drawn first stage, whose wiring adds to the folding node.
+XCxp OUTP xzp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XRxp xzp xbp VSS sky130_fd_pr__res_high_po w=1.41 l=1   $ nulling resistor of the extra capacitor, 0.5 kohm
 XMswp xbp modef pgate_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16   $ mode switch, on in low power; its 0.6 kohm adds to the 0.5 kohm nulling resistor
 XMhop xbp modeb vhold VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08   $ holder, over 1 Mohm, keeps the free plate at the pgate level
-XCxn OUTN xzn sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCxn OUTN xzn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XRxn xzn xbn VSS sky130_fd_pr__res_high_po w=1.41 l=1   $ as XRxp
 XMswn xbn modef pgate_n VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16   $ as XMswp
 XMhon xbn modeb vhold VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08   $ as XMhop
