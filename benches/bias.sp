@@ -42,6 +42,7 @@ viabp stackbottom iabp 0
 .control
 set num_threads=1
 save vdd pd nb nbc pb pbc sinkp fold i(vblock) i(vtail) i(vsump) i(vsumn) i(vpgate) i(viabn) i(viabp)
+save @m.xmfix.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xmskp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
 * OPERATING POINT
 op
@@ -52,6 +53,9 @@ let fold_vsd = v(vdd) - v(fold)
 let iabn = i(viabn)*1e6
 let iabp = i(viabp)*1e6
 let idd = i(vblock)*1e6
+* Room above saturation on the folding source and the sink that the cascode lines leave.
+let fold_margin = (fold_vsd - abs(@m.xmfix.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1e3
+let sink_margin = (v(sinkp) - @m.xmskp.msky130_fd_pr__nfet_g5v0d10v5[vdsat])*1e3
 echo "tail_ua = $&tail"
 echo "sink_ua = $&sink"
 echo "sink_v = $&v(sinkp)"
@@ -60,6 +64,8 @@ echo "fold_vsd = $&fold_vsd"
 echo "iabn_ua = $&iabn"
 echo "iabp_ua = $&iabp"
 echo "idd_ua = $&idd"
+echo "fold_margin_mv = $&fold_margin"
+echo "sink_margin_mv = $&sink_margin"
 
 * POWER DOWN
 let supply = v(vdd)

@@ -55,6 +55,7 @@ rsn sn refn 50
 .include ../ip/railfda.sp
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
+.include cascode_sense.inc
 
 * SWITCH RESISTANCE AT THE TOP CODE
 vtop top 0 2.15
@@ -78,7 +79,7 @@ alter vdcn dc=0
 
 * STAIRCASE
 save v(outp) v(outn) v(platep) v(platen) v(refp) v(refn) v(sar)
-save @m.xdut.xstage1.xmpcp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xstage1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xsensep.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xsensen.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.5n $&tstop 0 2n
 let held = v(platep)-v(platen)
 let wanted = 2*(v(refp)-v(refn))
@@ -126,8 +127,8 @@ let hold_pct = 100*abs(held_end-held_start)/2
 print hold_pct
 
 * CASCODE CURRENT
-let cascode_p = @m.xdut.xstage1.xmpcp.msky130_fd_pr__pfet_g5v0d10v5[id]
-let cascode_n = @m.xdut.xstage1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[id]
+let cascode_p = @m.xsensep.msky130_fd_pr__pfet_g5v0d10v5[id]
+let cascode_n = @m.xsensen.msky130_fd_pr__pfet_g5v0d10v5[id]
 meas tran low_p min cascode_p from=$&t1 to=$&s6
 meas tran low_n min cascode_n from=$&t1 to=$&s6
 let cascode_min_ua = min(low_p, low_n)*1e6

@@ -8,8 +8,10 @@ vocm vocm 0 1.65
 vsar sar 0 {vsar}
 
 * SOURCES
-* The DC break runs through a level shift, so the gates sit at the output common
-* mode plus the shift.
+* The DC break closes the differential loop only: each gate sits at the input common
+* mode set by vic, plus half the opposite output difference. The input common mode
+* never follows the outputs, as it did through a plain level shift, where the operating
+* point at 3.0 V either failed or found the outputs at VDD with the gates above it.
 vcm cm 0 1.65
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac -0.5
@@ -17,10 +19,11 @@ rsp sp gp 50
 rsn sn gn 50
 cgp gp inp 1
 cgn gn inn 1
-lfp outn shp 1g
-lfn outp shn 1g
-vshp inp shp 0
-vshn inn shn 0
+vic ic 0 1.65
+efp shp ic outn outp 0.5
+efn shn ic outp outn 0.5
+lfp shp inp 1g
+lfn shn inn 1g
 
 .include ../ip/railfda.sp
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
@@ -37,9 +40,7 @@ meas ac gain_mid find vdb(gain) at=10
 * SWEEP
 * Each common mode prints its gain and its distance from mid-range.
 foreach common 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6
-  let shift = $common - 1.65
-  alter vshp dc = $&shift
-  alter vshn dc = $&shift
+  alter vic dc = $common
   ac dec 5 1 100
   let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
   meas ac gain_here find vdb(gain) at=10

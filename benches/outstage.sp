@@ -64,7 +64,7 @@ print gain_1m phase_1m
 * half from then on, which centres the output sine from the start.
 let half = 0.25/gain_1m
 let minus = -half
-let phase_out = 90 + phase_1m
+let phase_out = phase_1m
 alter @vsp1[sin] = [ 0 $&half 1meg ]
 alter @vsp2[sin] = [ 0 $&half 1meg 0.5u 0 180 ]
 alter @vsn1[sin] = [ 0 $&minus 1meg ]

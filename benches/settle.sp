@@ -17,6 +17,7 @@ rsn sn refn 50
 .include ../ip/railfda.sp
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
+.include cascode_sense.inc
 
 .control
 set num_threads=1
@@ -24,13 +25,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(refp) v(refn)
-save @m.xdut.xstage1.xmpcp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xstage1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xsensep.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xsensen.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.1n 400n 0 0.2n
 wrdata settle.dat v(outp) v(outn) v(refp) v(refn)
 
 * CASCODE CURRENT
-let cascode_p = @m.xdut.xstage1.xmpcp.msky130_fd_pr__pfet_g5v0d10v5[id]
-let cascode_n = @m.xdut.xstage1.xmpcn.msky130_fd_pr__pfet_g5v0d10v5[id]
+let cascode_p = @m.xsensep.msky130_fd_pr__pfet_g5v0d10v5[id]
+let cascode_n = @m.xsensen.msky130_fd_pr__pfet_g5v0d10v5[id]
 meas tran low_p min cascode_p from=100n to=400n
 meas tran low_n min cascode_n from=100n to=400n
 let cascode_min_ua = min(low_p, low_n)*1e6
