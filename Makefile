@@ -34,12 +34,12 @@ plots: layout
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/plot_layout.py build/layout/railfda_stage1.gds --output doc/plots/stage1_layout.png
 
-# Every bench once at the crossings of the specification's ranges, outside CI. A sample
-# count of one gives the mismatch rows a single seeded draw.
+# Every bench once at the crossings of the specification's ranges, outside CI. The sign-off
+# takes no single sample, so the mismatch rows get two seeded draws each.
 CROSSINGS := ff_hot_rlow,ff_hot_rhigh,ss_cold_rlow,ff_cold_rhigh
 crossings: tables layout
 	signoff sim benches/crossings.toml loop cmloop icmr psrr thd supply function startup noise settle offset \
-		--corner $(CROSSINGS) --samples 1 --out build/crossings
+		--corner $(CROSSINGS) --samples 2 --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at tt, ss_hot, ff_cold and ss_cold, on the schematic. No row has run on an extracted layout yet.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the extracted first stage and the other blocks as schematics. The figures of R1 to S3 were first read on the schematic; those quoted below for C1 to B3 come from the CI run of 2026-12-25 with the extracted first stage, unless the row says otherwise. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -81,4 +81,49 @@ The plan of railfda was reviewed against the specification before design work be
      - No bench runs the extracted first stage, so wiring at the folding nodes could cost phase margin unseen.
      - high
      - Not built yet: the first stage is not drawn.
-     - Listed in ``signoff/pending``, with the rule that a configuration of kind analog puts the extracted stage1 into the top cell and runs every extracted row at every corner with the same limits, inside the CI time.
+     - Closed. The first stage is drawn, and ``signoff/railfda.toml`` puts its extracted netlist into every bench at every corner. ``signoff/railfda_stage1.toml`` checks its DRC, LVS and extraction and holds the locked DC gain row on it. The worst unity-gain margin is 61.9 deg (ff_cold, low power) in the CI run.
+   * - C1
+     - Cascode bias lines made of I R double their voltage at 125 C with res low: 11.5 dB of gain drop over input common mode and 82.2 dB of gain at ss, 125 C, res low.
+     - high
+     - pbc and nbc come from Sooch stacks, so each folding source and sink keeps its saturation voltage plus a margin that follows the overdrive. The crossing is the fifth locked corner, ss_hot_rlow.
+     - Rows ``fold_margin`` and ``sink_margin`` of the bias bench at every corner, both modes (worst 122 and 102 mV at ss_cold, fast). ``gain_dc`` worst 88.3 dB and ``gain_icmr_drop`` worst 2.21 dB, both at ss_hot_rlow, fast. The planted fault ``tests/faults/pbc_lower_pfet_too_wide.patch`` is caught by ``fold_margin``. The crossings run covers the other crossings.
+   * - C2
+     - Output common mode 6 mV low at tt and 14.9 mV off at ss_hot_rlow, outside the start-up band.
+     - medium
+     - A native CMFB pair puts the CMFB tail near 1.0 V, in saturation at every corner and near the Vds of the stage 1 tail, so the two drift alike; the tail is 289 um. Three attempts are in doc/failures.rst.
+     - The startup row with its 10 mV band unchanged, at every corner in both modes (worst 2.21 us, ss_cold, low power). The operating point of the schematic reads -7.6 to +6.5 mV at the five corners and four crossings.
+   * - C3
+     - Low-power phase margin 0.85 deg above the limit at ss, -40 C, res low, before layout.
+     - medium
+     - The low-power extra capacitor is 3.2 pF per side instead of 2.3 pF.
+     - ``pm_dm`` in the CI run (worst 61.9 deg, ff_cold, low power) and the loop bench at the cold res-low crossing in the crossings run.
+   * - C4
+     - HD2 cancels only up to matching: -93.5 dB of THD at the worst of 30 seeds against -118 dB with none.
+     - low
+     - THD and DC gain are project rows over 30 fixed seeds at tt, at the specification's limits.
+     - Rows ``thd_mismatch`` (worst -92.5 dB) and ``gain_dc_mismatch`` (worst 98.2 dB, both modes) in the CI run.
+   * - B1
+     - In low power the Sooch stacks ran at a quarter of their current and halved the margin they set: pm_cm 54.57 deg at ff_cold and pm_dm 54.61 deg at ss, -40 C, 3.0 V, res low, in the reviewer's runs on the schematic.
+     - medium
+     - The lower pfet of the pbc stack loses its fast part in low power, and the nbc stack keeps its current in both modes.
+     - ``pm_cm`` (worst 58.5 deg, ff_cold, low power) and ``pm_dm`` in the CI run; ``fold_margin`` and ``sink_margin`` in low power (at least 146 and 174 mV).
+   * - B2
+     - The core-density pmirror legs under pbc cascodes left saturation in low power.
+     - low
+     - As B1, and the cascode of the nbc leg is drawn at the low-power density of the pbc stack.
+     - Read once from the operating point of the schematic at the five corners, outside CI: the four legs keep at least 90 mV of Vsd over their saturation voltage (XMxm1, ss_cold, low power). No row holds it.
+   * - B3
+     - The cascode of the iabn leg was in triode at 3.0 V and 125 C.
+     - low
+     - The cascode is removed; the iabn legs drain straight into the output-stage stack.
+     - The outstage rows and ``thd`` at every corner in the CI run.
+   * - D1
+     - The ICMR bench let its input common mode follow the outputs, and at 3.0 V in low power it lost its operating point or found the outputs at VDD.
+     - medium
+     - The DC break closes the differential loop only, and a source sets the input common mode.
+     - ``gain_icmr_drop`` and ``gain_icmr_min`` at every corner, every point of the sweep converging.
+   * - D2
+     - The output-stage bench's reference sine was 90 degrees off the output, so its polarity check decided on a rounding error and failed at ss_hot_rlow.
+     - medium
+     - The reference takes the AC phase of the stage.
+     - ``outstage_hd2`` and ``outstage_hd3`` at every corner; the output sits within 0.01 degree of the reference.

@@ -1,7 +1,7 @@
 Failure notes
 =============
 
-Design and bench failures met while building the first cut, with their cause and fix. Figures are from the schematic.
+Design and bench failures met while building the first cut and while closing its corners, with their cause and fix. Figures up to the section on the cascode bias are from the schematic; from there on they come from runs with the extracted first stage and the other blocks as schematics, unless a note says otherwise.
 
 Common-mode loop at 39 degrees
 ------------------------------
@@ -43,9 +43,40 @@ Output-stage bench railed
 
 The open-loop output-stage run failed three ways. A 1 GH and 1 F loop break stalled the first transient step, so the break is now 1 Gohm with 1 nF. A sine drive from zero left an output offset as large as the swing, because the amplifier integrates at 1 MHz. A cosine drive instead stepped the input at the start, railed both outputs, and held them there. The drive now runs at half amplitude for the first half period, which centres the output sine from the start.
 
+Cascode bias from resistor replicas
+-----------------------------------
+
+The first cut took pbc and nbc from resistor replicas that carry the constant-gm current. Their voltages scale as I R, which goes as 1/(mu R) and nearly doubles at 125 C with res low. At ss, 125 C, 3.6 V, res low, the folding sources sat at 0.82 V of Vsd, the gain fell to 82.2 dB in low power, and at 3.0 V the native pair left saturation at a 2.6 V input common mode (11.5 dB of gain drop). Both lines now come from Sooch stacks: a pfet (or nfet) at the density of the cascodes over a narrow device in triode, so the folding sources and the sinks keep their saturation voltage plus a margin that follows the overdrive. The bias bench prints both margins, held by the rows ``fold_margin`` and ``sink_margin`` at every corner.
+
+Low-power stacks at a quarter of their current
+----------------------------------------------
+
+The first Sooch stacks followed MODE like the rest of the bias, so in low power they ran at a quarter of their current and the triode device dropped half its Vsd. The reviewer of the change measured 54.57 deg of common-mode margin at ff_cold in low power and 54.61 deg of unity-gain margin at ss, -40 C, 3.0 V, res low, against 60.11 deg before the change, and found the core-density pmirror legs under pbc out of saturation. The lower pfet of the pbc stack now has a fast part that a pfet switches out in low power, the nbc stack keeps its full current in both modes, and the cascode of the nbc leg is drawn at the low-power density of the pbc stack.
+
+Output common mode 27 mV off at the hot res-low corner
+------------------------------------------------------
+
+With the Sooch stacks in place, the start-up bench ended 27.4 mV above VOCM at ss_hot_rlow in fast mode, 12.6 mV at ss_hot and 13.2 mV at ff, 125 C, 3.0 V, res low. The CMFB tail sat at 0.36 V of Vds against a saturation voltage of 0.18 V, so it fell from 6.13 times the nb diode current at ss_cold to 5.70 times at ss_hot_rlow, while the balance of the pair asked for 6.17 and 5.94. Three attempts, each read from the operating point of the schematic at the five locked corners and the four crossings:
+
+1. The tail trimmed from 300 to 292 um. This was tuned on scratch runs that lacked the sign-off's ngspice start-up file (see the bench traps below), and it made the hot corners worse.
+2. The g5v0d10v5 pair widened from 8 to 24 um. The error fell to 6.2 mV at worst, but the common-mode loop crossed at 41 to 55 MHz and its margin fell to 46.5 deg at ss, -40 C, 3.0 V, res low.
+3. A native pair (nfet_05v0_nvt, W 12 um, L 1 um) with the tail at 289 um. The pair's small Vgs puts the tail near 1.0 V, well in saturation and near the Vds of the stage 1 tail, so the two drift alike over the corners. The error spans -7.6 to +6.5 mV over the nine corners and both modes, and the common-mode margin is at least 58.5 deg.
+
+ICMR bench with a second DC state
+---------------------------------
+
+With the native CMFB pair and the extracted first stage, the ICMR bench lost its operating point at 3.0 V in low power at ff_cold and ss_cold, for input common modes of 2.0 to 2.4 V (ngspice gave NaN after gmin and source stepping). The bench closed its DC loop through 1 GH and a level shift, so the gates sat at the output common mode plus the shift, and the input common mode followed the outputs. A variant of the netlist found a state with both outputs at VDD and the gates 0.45 V above VDD, which no source can give in use. Tighter or looser tolerances, more gmin steps, KLU and a nodeset on the bias lines did not help. The DC break now closes the differential loop only, through linear controlled sources in the bench, and vic sets the input common mode. Every point of the sweep converges at the five corners.
+
+Output-stage reference 90 degrees off
+-------------------------------------
+
+The output-stage bench built its reference sine at 90 degrees plus the AC phase of the stage, while the output sits at the AC phase itself, so the polarity check compared two sines in quadrature and passed or failed on the sign of a rounding error. It failed at ss_hot_rlow, which the review of the first cut had read as a symptom of the cascode bias. The reference now takes the AC phase, and the differential output sits within 0.01 degree of it at the five locked corners.
+
 Bench traps in ngspice
 ----------------------
 
 - ``meas`` does not run on a noise plot, so the noise bench sweeps three points around 1 MHz and reads the middle one.
 - ``tran`` inside ``.control`` cannot take deck parameters, so the function bench passes its times through ``.csparam``.
 - A vector from an earlier plot must be named with its plot (``ac1.gain_mid``) after a later analysis, or the PSRR and ICMR benches read the wrong run.
+- The sign-off's ngspice start-up file sets ``ngbehavior=hsa`` for the kit. A scratch deck run without it read the output common mode 11 mV lower at tt than the sign-off's run of the same netlist. Scratch runs now use the sign-off's start-up file.
+- The extracted first stage names its devices by finger (``X0`` to ``X223``), so a bench cannot read a cascode current by the schematic name. The function and settle benches read it from an unloaded copy of the cascode whose terminals follow the drawn device's nets.
