@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the extracted first stage and the other blocks as schematics. The figures of R1 to S3 were first read on the schematic; those quoted below for C1 to B3 come from the CI run of 2026-12-25 with the extracted first stage, unless the row says otherwise. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the extracted first stage and the other blocks as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; all other figures come from the CI run of 2026-12-25 with the extracted first stage, unless the row says otherwise. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of railfda was reviewed against the specification before design work be
      - The 50 ohm source in series with the 2 kohm input resistor makes the gain 1.951, not 2, and one 4 kohm resistor against one 2 kohm drifts apart with temperature.
      - high
      - The reference is twice the differential voltage after the 50 ohm sources. Each 4 kohm arm is two 2 kohm units.
-     - Row ``gain_ratio`` holds the ratio printed by the function bench at a DC point to 2 within 0.05 %, both modes, every corner. The worst is 1.9996 (ss_hot, low power).
+     - Row ``gain_ratio`` holds the ratio printed by the function bench at a DC point to 2 within 0.05 %, both modes, every corner. The worst is 1.9995 (ss_hot_rlow, fast).
    * - R2
      - The SAR switch with its body on VSS stops conducting near a 2.15 V output.
      - high
@@ -26,12 +26,12 @@ The plan of railfda was reviewed against the specification before design work be
      - HD3 divided by the loop gain at the fundamental, not at 3f, hides 10 dB of THD at ss_hot.
      - high
      - The output stage's open-loop HD2 and HD3 are each held to -57 dB at 0.5 V peak per side into 6 kohm and 2 pF.
-     - The outstage bench and the rows ``outstage_hd2`` and ``outstage_hd3`` (worst -84.5 and -71.7 dB). The thd row at every corner (worst -89.9 dB). The model test of HD3 at 3f is open with the model.
+     - The outstage bench and the rows ``outstage_hd2`` and ``outstage_hd3`` (worst -83.7 dB at ss_hot and -71.9 dB at ss_cold). The thd row at every corner (worst -90.2 dB, ss_cold). The model test of HD3 at 3f is open with the model.
    * - R4
      - Folding sources below the tail current let a large step starve one cascode branch.
      - medium
      - Each folding source carries 0.55 mA fast against a 0.42 mA tail at tt, 1.28 times, and at least 1.27 times at every corner and mode (read from the operating point).
-     - Rows ``cascode_settle`` and ``cascode_function`` print the lowest PMOS cascode current during the steps, both modes, every corner. The lowest is 1.8 uA (function, ss_cold, low power).
+     - Rows ``cascode_settle`` and ``cascode_function`` print the lowest PMOS cascode current during the steps, both modes, every corner. The lowest is 1.9 uA (function, ss_cold, low power).
    * - R5
      - A 1 GH and 1 F break at cmc hides the CMFB output pole and overstates pm_cm.
      - medium
@@ -66,7 +66,7 @@ The plan of railfda was reviewed against the specification before design work be
      - With sources idling at the output common mode, a bias that never starts still passes the start-up row.
      - high
      - The start-up bench idles the sources at 1.2 V common mode with 0.2 V differential, and waits for the output common mode at VOCM and the differential output within 1 % of twice the input.
-     - The startup row at every corner in both modes (worst 1.93 us).
+     - The startup row at every corner in both modes (worst 2.21 us, ss_cold, low power).
    * - S2
      - Both outputs start at VSS in the unity-gain loop, and the fixed folding current exceeds what the sinks and the CMFB can remove.
      - high
@@ -76,7 +76,7 @@ The plan of railfda was reviewed against the specification before design work be
      - The body diode of the sampling switch discharges the held sample when the output steps during the hold.
      - medium
      - Two series nfets in one p-well tied to their midpoint, each twice as wide, so one junction always blocks.
-     - Row ``hold``: the plate droop while the output steps by full scale during the hold (worst 0.033 %FS).
+     - Row ``hold``: the plate droop while the output steps by full scale during the hold (worst 0.039 %FS, ss_hot_rlow, low power).
    * - S4
      - No bench runs the extracted first stage, so wiring at the folding nodes could cost phase margin unseen.
      - high
@@ -91,7 +91,7 @@ The plan of railfda was reviewed against the specification before design work be
      - Output common mode 6 mV low at tt and 14.9 mV off at ss_hot_rlow, outside the start-up band.
      - medium
      - A native CMFB pair puts the CMFB tail near 1.0 V, in saturation at every corner and near the Vds of the stage 1 tail, so the two drift alike; the tail is 289 um. Three attempts are in doc/failures.rst.
-     - The startup row with its 10 mV band unchanged, at every corner in both modes (worst 2.21 us, ss_cold, low power). The operating point of the schematic reads -7.6 to +6.5 mV at the five corners and four crossings.
+     - The startup row with its 10 mV band unchanged, at every corner in both modes (worst 2.21 us, ss_cold, low power). The operating point of the schematic reads -7.6 to +6.5 mV at the five corners and four crossings. The start-up bench's case with grounded sources, whose input common mode is 0.55 V, ends +9.6 mV from VOCM at ss_hot_rlow in fast mode with the extracted stage, 0.4 mV inside the band, and +10.8 mV on the schematic, where the row has no figure at that corner. The band holds, but with little room; doc/failures.rst keeps it.
    * - C3
      - Low-power phase margin 0.85 deg above the limit at ss, -40 C, res low, before layout.
      - medium
@@ -127,3 +127,13 @@ The plan of railfda was reviewed against the specification before design work be
      - medium
      - The reference takes the AC phase of the stage.
      - ``outstage_hd2`` and ``outstage_hd3`` at every corner; the output sits within 0.01 degree of the reference.
+   * - D3
+     - In a mismatch draw, the res_high_po units of the gain-of-two network, 1 by 5 um, move the closed-loop ratio by 1 to 3 %, far past the 0.1 %FS of the sampled-error row.
+     - medium
+     - None in the amplifier: the network belongs to the application. The datasheet's application circuit states that closed-loop gain accuracy is set by the matching of the feedback resistors, and that the system calibrates gain.
+     - The function bench in the mismatch draws of the crossings runs (ratio 2.009 to 2.048, sampled error 0.1 to 0.84 %FS, printed and not judged), and a deck of the network alone at ss_cold_rlow, seeds 1 to 4, outside CI (ratio 1.957 to 2.056). doc/crossings.rst has both. No row holds it.
+   * - D4
+     - Under mismatch the output common mode ends 11 mV (extracted) to 20 mV (schematic) below VOCM in the start-up bench, outside its 10 mV band.
+     - low
+     - None yet. The output swing is 0.5 V per side about 1.65 V, so 20 mV of common mode costs no headroom, and the SAR input takes it. The CMFB pair and folding sources set it.
+     - The start-up bench in the mismatch draws of the crossings runs, printed and not judged. The startup row holds the band without mismatch. No row holds it under mismatch.

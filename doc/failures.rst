@@ -62,6 +62,8 @@ With the Sooch stacks in place, the start-up bench ended 27.4 mV above VOCM at s
 2. The g5v0d10v5 pair widened from 8 to 24 um. The error fell to 6.2 mV at worst, but the common-mode loop crossed at 41 to 55 MHz and its margin fell to 46.5 deg at ss, -40 C, 3.0 V, res low.
 3. A native pair (nfet_05v0_nvt, W 12 um, L 1 um) with the tail at 289 um. The pair's small Vgs puts the tail near 1.0 V, well in saturation and near the Vds of the stage 1 tail, so the two drift alike over the corners. The error spans -7.6 to +6.5 mV over the nine corners and both modes, and the common-mode margin is at least 58.5 deg.
 
+What the third attempt leaves: those figures are for sources at the output common mode. In the start-up bench's case with grounded sources the input common mode is 0.55 V, the stage 1 tail has less room, and the error at ss_hot_rlow in fast mode is +9.6 mV with the extracted stage (CI run of 2026-12-25) and +10.8 mV on the schematic (schematic run of the same day), where the startup row gets no figure. The row is met where CI judges it, with 0.4 mV to spare. The spread over corners and input common mode, -7.6 to +10.8 mV, is nearly the whole band, so no trim of the tail centres it further; more gain in the CMFB amplifier would, at the cost of the common-mode margin that attempt 2 lost.
+
 ICMR bench with a second DC state
 ---------------------------------
 

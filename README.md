@@ -16,42 +16,56 @@ The circuit is hand-written SPICE in `ip/`, one leaf cell per file, and `ip/rail
 
 ## Results
 
-Figures at tt from the run `signoff run signoff/railfda.toml` of 2026-12-24 (the CI run of the same sources gives the same figures). Every figure in this table comes from the schematic. The first stage is drawn (see below), but `signoff/railfda.toml` still simulates its schematic. The worst corner is the least favourable of tt, ss_hot, ff_cold and ss_cold. Where a row covers both modes, the tt column gives fast and low power.
+Figures from two runs of 2026-12-25 on the same sources, at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow):
+- extracted: `signoff run signoff/railfda.toml`, the run that CI makes. The first stage is extracted from its drawing and the other four blocks are schematics.
+- schematic: `signoff sim signoff/railfda.toml BENCHES --schematic`, every block as schematic.
 
-| row | limit | tt (fast / low power) | worst corner | view |
-|---|---|---|---|---|
-| DC gain | at least 80 dB | 99.8 / 104.7 dB | 93.0 dB (ss_hot, fast) | schematic |
-| unity-gain bandwidth, fast | at least 50 MHz | 80.4 MHz | 60.5 MHz (ss_hot) | schematic |
-| phase margin, unity gain | at least 55 deg | 66.8 / 61.8 deg | 57.6 deg (ss_cold, low power) | schematic |
-| phase margin, common-mode loop | at least 55 deg | 65.4 / 65.2 deg | 59.7 deg (ff_cold, low power) | schematic |
-| gain drop over input common mode 0.6 to 2.6 V, 3.0 V | at most 6 dB | 0.15 / 0.34 dB | 4.41 dB (ss_hot, low power) | schematic |
-| lowest gain over input common mode, 3.0 V | at least 74 dB | 99.1 / 103.7 dB | 91.5 dB (ss_hot, low power) | schematic |
-| PSRR from VDD at 1 MHz, worst of 30 seeds | at least 40 dB | 66.0 dB | tt only | schematic |
-| PSRR from VSS at 1 MHz, worst of 30 seeds | at least 40 dB | 63.2 dB | tt only | schematic |
-| THD, 2 Vpp, 1 MHz, gain of two | at most -70 dB | -118.3 dB | -89.9 dB (ss_cold) | schematic |
-| supply current, fast | at most 4 mA | 3.03 mA | tt only | schematic |
-| supply current, low power | at most 1 mA | 0.69 mA | tt only | schematic |
-| sampled error at the end of track, fast, tt | at most 0.1 %FS | 0.0038 %FS | tt only | schematic |
-| sampled error at the end of track | at most 0.1 %FS | 0.0038 / 0.0040 %FS | 0.0104 %FS (ss_hot, low power) | schematic |
-| start-up | at most 10 us | 1.38 / 1.46 us | 1.93 us (ss_cold, low power) | schematic |
-| model settling against transistors | at most 15 % | open, no model yet | | |
-| input noise at 1 MHz (stretch) | at most 12 nV/rtHz | 9.24 nV/rtHz | 11.54 nV/rtHz (ss_hot) | schematic, estimated from .noise |
-| 0.1 % settling of a 1 V step (stretch) | at most 60 ns | 37.7 ns | 49.2 ns (ss_hot) | schematic |
-| untrimmed offset, sigma of 30 seeds (stretch) | at most 5 mV | 1.56 mV | tt only | schematic |
+The extraction gives wiring capacitance only; junction areas are in the schematic already, so the DC rows read the same in both. `signoff` labels every row "met on the schematic" in both runs, though the netlists of the extracted run name the first stage as extracted by Magic. Where a row covers both modes, the tt column gives fast and low power. The worst corner is the least favourable of the five, over both modes.
 
-The project adds rows of its own, held at every corner in the same run:
+| row | limit | tt, schematic | tt, extracted | worst, schematic | worst, extracted |
+|---|---|---|---|---|---|
+| DC gain | at least 80 dB | 98.8 / 104.6 dB | 98.8 / 104.6 dB | 88.3 dB (ss_hot_rlow, fast) | 88.3 dB (ss_hot_rlow, fast) |
+| unity-gain bandwidth, fast | at least 50 MHz | 80.9 MHz | 80.7 MHz | 60.8 MHz (ss_hot) | 60.6 MHz (ss_hot) |
+| phase margin, unity gain | at least 55 deg | 68.0 / 66.5 deg | 66.8 / 65.7 deg | 63.1 deg (ss_cold, low power) | 61.9 deg (ff_cold, low power) |
+| phase margin, common-mode loop | at least 55 deg | 68.8 / 66.6 deg | 66.4 / 64.3 deg | 61.2 deg (ff_cold, low power) | 58.5 deg (ff_cold, low power) |
+| gain drop over input common mode 0.6 to 2.6 V, 3.0 V | at most 6 dB | 0.12 / 0.36 dB | 0.12 / 0.36 dB | 2.21 dB (ss_hot_rlow, fast) | 2.21 dB (ss_hot_rlow, fast) |
+| lowest gain over input common mode, 3.0 V | at least 74 dB | 98.2 / 103.4 dB | 98.2 / 103.4 dB | 86.1 dB (ss_hot_rlow, fast) | 86.1 dB (ss_hot_rlow, fast) |
+| PSRR from VDD at 1 MHz, worst of 30 seeds | at least 40 dB | 65.2 dB | 66.3 dB | tt only | tt only |
+| PSRR from VSS at 1 MHz, worst of 30 seeds | at least 40 dB | 66.9 dB | 65.3 dB | tt only | tt only |
+| THD, 2 Vpp, 1 MHz, gain of two | at most -70 dB | -115.9 dB | -115.4 dB | -90.4 dB (ss_cold) | -90.2 dB (ss_cold) |
+| supply current, fast | at most 4 mA | 3.13 mA | 3.13 mA | tt only | tt only |
+| supply current, low power | at most 1 mA | 0.71 mA | 0.71 mA | tt only | tt only |
+| sampled error at the end of track, fast, tt | at most 0.1 %FS | 0.0044 %FS | 0.0042 %FS | tt only | tt only |
+| sampled error at the end of track | at most 0.1 %FS | 0.0044 / 0.0040 %FS | 0.0042 / 0.0040 %FS | 0.0126 %FS (ss_hot_rlow, fast) | 0.0126 %FS (ss_hot_rlow, fast) |
+| start-up | at most 10 us | 1.27 / 1.59 us | 1.28 / 1.61 us | no figure at ss_hot_rlow, fast (see below); 2.17 us elsewhere (ss_cold, low power) | 2.21 us (ss_cold, low power) |
+| model settling against transistors | at most 15 % | open, no model yet | open | | |
+| input noise at 1 MHz (stretch) | at most 12 nV/rtHz | 9.00 nV/rtHz | 8.98 nV/rtHz | 11.47 nV/rtHz (ss_hot_rlow) | 11.44 nV/rtHz (ss_hot_rlow) |
+| 0.1 % settling of a 1 V step (stretch) | at most 60 ns | 37.9 ns | 37.2 ns | 49.4 ns (ss_hot) | 48.8 ns (ss_hot) |
+| untrimmed offset, sigma of 30 seeds (stretch) | at most 5 mV | 1.45 mV | 1.65 mV | tt only | tt only |
+
+On the schematic, the start-up bench's case with grounded sources ends with the output common mode 10.8 mV above VOCM at ss_hot_rlow in fast mode, outside its 10 mV band, so that corner has no figure; the extracted run, which CI judges, ends 9.6 mV above. doc/failures.rst keeps the note. Input noise is estimated from `.noise`, as ngspice devices are silent in transient.
+
+The project adds rows of its own, held at every corner in the same runs (extracted figures; the schematic run's worst figures differ from these by at most 0.7 uA, 0.008 %FS and 1.4 dB):
 
 | row | limit | tt (fast / low power) | worst corner |
 |---|---|---|---|
-| output over source voltage in the gain-of-two loop | 1.999 to 2.001 | 1.9998 / 1.9998 | 1.9996 (ss_hot, low power) |
-| open-loop HD2 of one output, 0.5 V peak into 6 kohm and 2 pF | at most -57 dB | -91.4 dB | -84.5 dB (ss_hot) |
-| open-loop HD3 of one output, same drive | at most -57 dB | -101.1 dB | -71.7 dB (ss_cold) |
-| droop of a held sample during a full-scale output step | at most 0.1 %FS | 0.0043 / 0.017 %FS | 0.033 %FS (ss_cold, fast) |
-| bias supply current with PD high | at most 1 uA | 0.00005 uA | 0.0017 uA (ss_hot) |
-| lowest PMOS cascode current, 1 V step | at least 1 uA | 113 / 22 uA | 10.5 uA (ss_cold, low power) |
-| lowest PMOS cascode current, function staircase | at least 1 uA | 68.7 / 7.2 uA | 1.8 uA (ss_cold, low power) |
+| output over source voltage in the gain-of-two loop | 1.999 to 2.001 | 1.9998 / 1.9998 | 1.9995 (ss_hot_rlow, fast) |
+| open-loop HD2 of one output, 0.5 V peak into 6 kohm and 2 pF | at most -57 dB | -91.4 dB | -83.7 dB (ss_hot) |
+| open-loop HD3 of one output, same drive | at most -57 dB | -98.1 dB | -71.9 dB (ss_cold) |
+| droop of a held sample during a full-scale output step | at most 0.1 %FS | 0.0056 / 0.013 %FS | 0.039 %FS (ss_hot_rlow, low power) |
+| bias supply current with PD high | at most 1 uA | 0.00006 uA | 0.0020 uA (ss_hot_rlow) |
+| lowest PMOS cascode current, 1 V step | at least 1 uA | 112 / 22 uA | 10.7 uA (ss_cold, low power) |
+| lowest PMOS cascode current, function staircase | at least 1 uA | 66 / 7.1 uA | 1.9 uA (ss_cold, low power) |
+| folding source Vsd over its saturation voltage | at least 50 mV | 172 / 206 mV | 122 mV (ss_cold, fast) |
+| sink Vds over its saturation voltage | at least 50 mV | 141 / 242 mV | 102 mV (ss_cold, fast) |
+| THD, every one of 30 seeds, tt | at most -70 dB | -92.5 dB | tt only |
+| DC gain, every one of 30 seeds, tt | at least 80 dB | 98.2 / 103.5 dB | tt only |
 
-The run ends in SIGNOFF OPEN, because the model row is still open. The open items and their reasons are in `signoff/pending`, which the test command prints.
+The run ends in SIGNOFF OPEN, because the model row is still open. The open items and their reasons are in `signoff/pending`, which the test command prints. Both planted faults of this configuration and of the first-stage configuration are caught (see below).
+
+The cascode lines pbc and nbc come from Sooch stacks, so each folding source and sink keeps its saturation voltage plus a fixed margin at every corner; the two margin rows above hold it, and the planted fault `tests/faults/pbc_lower_pfet_too_wide.patch` (the lower pfet of the pbc stack copied at the width of the upper one) is caught by the fold-margin row. The CMFB pair is native, like the input pair.
+
+`make crossings` runs every bench once, outside CI, at the four crossings of the specification's ranges that the locked corners never pair. doc/crossings.rst has its tables for the extracted stage and the schematic: every row is met at every crossing, and the supply current, which the specification states at tt alone, reads 4.85 mA at ff, 125 C, 3.0 V, res low.
 
 ![Open-loop gain](doc/plots/loop_tt.png)
 
@@ -68,16 +82,17 @@ The first stage is drawn by `layout/railfda_stage1.py`, a gdstk script that read
 
 Each row has met2 straps across it, and met3 trunks join the rows at mirrored positions, so foldp and foldn, pgate_p and pgate_n, and ngate_p and ngate_n carry equal wiring. Every port is labelled on metal at the cell edge.
 
-Every source and drain stripe is drawn 0.29 um long (one contact and 0.06 um to each gate) in all three device types. A stripe between two fingers is shared by both.
+Every source and drain stripe is drawn 0.29 um long (one contact and 0.06 um to each gate) in all three device types. A stripe between two fingers is shared by both. The schematic's junction areas and perimeters are those of the drawing.
 
-`signoff/railfda_stage1.toml` judges the drawing on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction, and the DC gain row with the extracted stage and the other blocks as schematics at every corner. Its planted fault gates the pair's dummies from INP, and LVS catches it. The last run gave:
+`signoff/railfda_stage1.toml` judges the drawing on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction, and the DC gain row with the extracted stage and the other blocks as schematics at every corner. Its planted fault gates the pair's dummies from INP, and LVS catches it. The run of 2026-12-25 (`signoff run signoff/railfda_stage1.toml`, 26 s) gave SIGNOFF PASS:
 
 | check | result |
 |---|---|
-| DRC | no violation |
-| LVS | 19 devices and 13 ports match |
-| wiring capacitance | 1351 fF |
-| DC gain, worst of five corners and both modes | 82.3 dB (ss_hot_rlow, low power) |
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | match |
+| extraction | wiring capacitance only |
+| DC gain, worst of five corners and both modes | 88.3 dB (ss_hot_rlow, fast) |
+| area | 8421.5 um2 |
 | planted fault | caught by LVS |
 
 ![First-stage layout](doc/plots/stage1_layout.png)
@@ -114,7 +129,7 @@ The main job, on a fresh machine:
 make main
 ```
 
-It builds the tables at every corner, runs the sign-off and prints its table of results. While designing, `make sim BENCH=loop CORNER=tt` runs one bench at one corner.
+It builds the tables at every corner, runs the sign-off and prints its table of results. While designing, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make crossings` runs every bench at the four crossings of the specification's ranges, outside CI, and rewrites the tables of doc/crossings.rst.
 
 ## Layout of the repository
 
@@ -126,6 +141,8 @@ It builds the tables at every corner, runs the sign-off and prints its table of 
 | `tools/gmid.py` | gm/ID tables from ngspice sweeps, and the sizing lookup |
 | `layout/` | the layout script of the first stage |
 | `tools/plot_layout.py` | the picture of a GDS cell |
+| `tools/crossings_table.py` | the tables of doc/crossings.rst, from the crossings runs |
+| `benches/crossings.toml` | the crossings of the specification's ranges, for `make crossings` |
 | `tests/faults/` | the planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, failure notes, plots |
+| `doc/` | design review, failure notes, crossings, plots |
