@@ -121,7 +121,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone took 107 s on 8 cores (2026-12-24), against an aim of 30 minutes, before the first-stage configuration was added. That configuration alone takes about 40 s on 3 cores.
+It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run of `.ci/run` on a clean clone with an empty HOME took 533 s on 8 cores (2026-12-25), against an aim of 30 minutes. The main configuration takes most of it, with the extracted first stage at five corners, the 30-seed mismatch rows and the planted fault; the first-stage configuration takes about 60 s.
 
 The main job, on a fresh machine:
 
