@@ -2,15 +2,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: main test tables pytest layout signoff sim plots crossings clean
+.PHONY: main test setup tables pytest layout signoff sim datasheet plots crossings clean
+
+# Setup runs before anything is built, even under -j.
+.NOTPARALLEL: main test
 
 # MAIN JOB
-main: tables layout
+main: setup tables layout
 	signoff run signoff/railfda.toml
 	cat build/signoff/railfda/spec/table.md
 
 # CI
-test: tables pytest layout signoff
+test: setup tables pytest layout signoff
+
+setup:
+	@PYTHON=$(PYTHON) sh tools/setup.sh
 
 tables:
 	$(PYTHON) tools/gmid.py --corner all
@@ -30,9 +36,22 @@ signoff:
 sim:
 	signoff sim signoff/railfda.toml $(BENCH) --corner $(CORNER)
 
+# DATASHEET
+# Tables and curves come from the sign-off run that make main leaves, with the extracted
+# first stage, and from the datasheet's own benches at tt, which hold no row.
+SIGNOFF_RUN := build/signoff/railfda/spec
+
+datasheet: layout
+	signoff sim benches/datasheet.toml powerdown modechange --corner tt --out build/datasheet
+	signoff sim benches/datasheet.toml noise_density --corner tt --at mode=1,0 --out build/datasheet_noise
+	$(PYTHON) tools/datasheet.py --output doc/datasheet_tables.rst --name "signoff run signoff/railfda.toml" \
+		--date "$$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)" extracted=$(SIGNOFF_RUN)
+
 plots: layout
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec
 	$(PYTHON) tools/plot_layout.py build/layout/railfda_stage1.gds --output doc/plots/stage1_layout.png
+	$(PYTHON) tools/model_records.py $(SIGNOFF_RUN)/model/tt $(SIGNOFF_RUN)/values.csv \
+		--run "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"
 
 # Every bench of the specification's rows, with the bias and output-stage benches of the
 # project rows, once at the crossings of the specification's ranges, outside CI: with the
