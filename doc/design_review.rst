@@ -26,7 +26,7 @@ The plan of railfda was reviewed against the specification before design work be
      - HD3 divided by the loop gain at the fundamental, not at 3f, hides 10 dB of THD at ss_hot.
      - high
      - The output stage's open-loop HD2 and HD3 are each held to -57 dB at 0.5 V peak per side into 6 kohm and 2 pF.
-     - The outstage bench and the rows ``outstage_hd2`` and ``outstage_hd3`` (worst -83.7 dB at ss_hot and -71.9 dB at ss_cold). The thd row at every corner (worst -90.2 dB, ss_cold). The model test of HD3 at 3f is open with the model.
+     - The outstage bench and the rows ``outstage_hd2`` and ``outstage_hd3`` (worst -83.7 dB at ss_hot and -71.9 dB at ss_cold). The thd row at every corner (worst -90.2 dB, ss_cold). The model divides each harmonic by the loop gain at its own frequency, and the test ``test_hd3_is_divided_by_the_loop_gain_at_three_times_the_fundamental`` of ``tests/test_model.py`` checks it on a one-pole loop. The model's closed-loop HD3 is within 0.4 dB of the thd row at ss_hot, ss_cold and ss_hot_rlow (doc/model.rst).
    * - R4
      - Folding sources below the tail current let a large step starve one cascode branch.
      - medium

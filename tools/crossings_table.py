@@ -1,14 +1,3 @@
-"""Tables of the crossings runs for doc/crossings.rst.
-
-Reads the values.csv that `signoff sim` leaves in each run's spec folder, takes the worst
-value of every row at every crossing (over both modes, every supply point and every seed),
-and writes one reStructuredText table per run. Limits come from the limits files that the
-sign-off configuration includes, so a table never types a limit in.
-
-    python3 tools/crossings_table.py --output doc/crossings_tables.rst \
-        "extracted first stage=build/crossings/spec" "schematic=build/crossings_sch/spec"
-"""
-
 import argparse
 import csv
 import sys
@@ -108,7 +97,7 @@ def table(title, values, limits):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Tables of the crossings runs for doc/crossings.rst.")
     parser.add_argument("runs", nargs="+", help="TITLE=FOLDER, the spec folder of one crossings run")
     parser.add_argument("--output", required=True)
     args = parser.parse_args()

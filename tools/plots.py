@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-import subprocess
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,58 +13,227 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.waveform import read_waveform  # noqa: E402
+from model.waveform import WaveformError, read_waveform  # noqa: E402
+from tools.datasheet import DRAWN_CELL, EXTRACTED_MARK, MODES, default_mode, read_config  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
-PLOTS = ROOT / "doc" / "plots"
-MODES = {"1.0": "fast", "0.0": "low power"}
-
-
-def simulate(bench):
-    command = ["signoff", "sim", "signoff/railfda.toml", bench, "--corner", "tt", "--at", "mode=1,0"]
-    # A row missed at the low-power mode makes the exit status non-zero, so look for run errors.
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if "Error" in result.stdout or "exited with" in result.stdout or "gave no value" in result.stdout:
-        sys.exit(f"plots: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    return RUNS / f"railfda.sim.{bench}" / "spec" / bench
+CORNER = "tt"
+CASE = re.compile(rf"{CORNER}(?:_mode_(?P<mode>[01])(?:\.0)?)?(?:_vdd_[0-9.]+)?")
+DEFAULT_MODE = default_mode(read_config("signoff/railfda.toml")[1])
+SIZE = (6, 4)
+DPI = 80
 
 
-def loop_plot():
-    runs = simulate("loop")
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for mode, label in MODES.items():
-        data = read_waveform(runs / f"tt_mode_{mode}" / "loop.dat", ["frequency", "mag", "phase"])
-        gain.semilogx(data["frequency"], data["mag"], label=label)
-        phase.semilogx(data["frequency"], np.unwrap(np.radians(data["phase"])) * 180 / np.pi, label=label)
+class PlotError(Exception):
+    pass
+
+
+class Bench:
+    """The tt cases of one bench in one run folder, by mode, with the view they simulated."""
+
+    def __init__(self, runs, name):
+        for run in runs:
+            folder = Path(run) / name
+            cases = {}
+            if folder.is_dir():
+                for case in sorted(folder.iterdir()):
+                    match = CASE.fullmatch(case.name)
+                    if match:
+                        cases[int(match["mode"]) if match["mode"] else DEFAULT_MODE] = case
+            if cases:
+                self.run, self.cases = Path(run), dict(sorted(cases.items(), reverse=True))
+                self.view = view(self.cases.values())
+                return
+        raise PlotError(f"no {CORNER} run of the {name} bench in {', '.join(map(str, runs))}")
+
+    def caption(self):
+        return f"{self.view}, {CORNER}, run folder {self.run}"
+
+
+def view(cases):
+    """Extracted first stage or schematic, from the netlists that the runs simulated."""
+    found = set()
+    for case in cases:
+        netlist = case / "cells.spice"
+        if not netlist.is_file():
+            raise PlotError(f"{netlist} is missing, so the view of the run is unknown")
+        text = netlist.read_text()
+        if DRAWN_CELL not in text.lower():
+            raise PlotError(f"{netlist} holds no first stage")
+        found.add("extracted first stage" if EXTRACTED_MARK in text else "schematic")
+    if len(found) != 1:
+        raise PlotError(f"the cases of {case.parent} mix views: {', '.join(sorted(found))}")
+    return found.pop()
+
+
+def finish(figure, bench, name, output):
+    figure.text(0.01, 0.01, bench.caption(), fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = output / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"{path}: {path.stat().st_size // 1024} kB, {bench.caption()}")
+
+
+def edges(time, control):
+    """Times at which a control input crosses half its swing."""
+    middle = (control.max() + control.min()) / 2
+    above = control > middle
+    return time[1:][above[1:] != above[:-1]]
+
+
+# OPEN LOOP
+def loop_plot(runs, output):
+    bench = Bench(runs, "loop")
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for mode, case in bench.cases.items():
+        data = read_waveform(case / "loop.dat", ["frequency", "mag", "phase"])
+        gain.semilogx(data["frequency"], data["mag"], label=MODES[mode])
+        phase.semilogx(data["frequency"], np.degrees(np.unwrap(np.radians(data["phase"]))), label=MODES[mode])
     gain.axhline(0, color="grey", linewidth=0.5)
     gain.set_ylabel("gain (dB)")
     gain.legend()
     phase.axhline(-180 + 55, color="grey", linewidth=0.5, linestyle="--")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Open-loop gain, schematic, tt, switch on (loop bench)")
-    figure.tight_layout()
-    figure.savefig(PLOTS / "loop_tt.png", dpi=90)
+    gain.set_title("Open-loop gain and phase, switch on (loop bench)")
+    finish(figure, bench, "loop_tt.png", output)
 
 
-def settle_plot():
-    runs = simulate("settle")
-    figure, axes = plt.subplots(figsize=(6, 3.5))
-    for mode, label in MODES.items():
-        data = read_waveform(runs / f"tt_mode_{mode}" / "settle.dat", ["time", "v(outp)", "v(outn)"])
-        axes.plot(data["time"] * 1e9, data["v(outp)"] - data["v(outn)"], label=label)
+# STEP
+def settle_plot(runs, output):
+    bench = Bench(runs, "settle")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for mode, case in bench.cases.items():
+        data = read_waveform(case / "settle.dat", ["time", "v(outp)", "v(outn)"])
+        axes.plot(data["time"] * 1e9, data["v(outp)"] - data["v(outn)"], label=MODES[mode])
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential output (V)")
-    axes.set_title("1 V output step, gain of two, schematic, tt (settle bench)")
+    axes.set_title("1 V output step, gain of two (settle bench)")
     axes.legend()
-    figure.tight_layout()
-    figure.savefig(PLOTS / "settle_tt.png", dpi=90)
+    finish(figure, bench, "settle_tt.png", output)
+
+
+# NOISE
+def noise_plot(runs, output):
+    bench = Bench(runs, "noise_density")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for mode, case in bench.cases.items():
+        data = read_waveform(case / "noise_density.dat", ["frequency", "inoise_spectrum"])
+        axes.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, label=MODES[mode])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("Input-referred noise density, loop open (noise_density bench)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    finish(figure, bench, "noise_tt.png", output)
+
+
+# INPUT COMMON MODE
+def icmr_gain(log):
+    """Gain at each input common mode, from the echo and print lines of the icmr deck."""
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise PlotError(f"{log}: no such file") from None
+    pairs = re.findall(r"^common = (\S+)\s*\ngain_min_db\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(pairs) < 2 or len(pairs) != text.count("common = "):
+        raise PlotError(f"{log}: {len(pairs)} common modes with a gain, of {text.count('common = ')}")
+    try:
+        return np.array([[float(common), float(gain)] for common, gain in pairs]).T
+    except ValueError:
+        raise PlotError(f"{log}: a common mode or gain does not parse") from None
+
+
+def icmr_plot(runs, output):
+    bench = Bench(runs, "icmr")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for mode, case in bench.cases.items():
+        common, gain = icmr_gain(case / "run.log")
+        axes.plot(common, gain, marker=".", label=MODES[mode])
+    axes.set_xlabel("input common mode (V)")
+    axes.set_ylabel("open-loop DC gain (dB)")
+    axes.set_title("Gain over input common mode, 3.0 V supply (icmr bench)")
+    axes.legend()
+    finish(figure, bench, "icmr_tt.png", output)
+
+
+# CONTROL INPUTS
+def control_data(case, name, control_name):
+    data = read_waveform(case / f"{name}.dat", ["time", "plus", "minus", "control", "idd_ma"])
+    data["time"] = data["time"] * 1e6
+    control_edges = edges(data["time"], data["control"])
+    if not control_edges.size:
+        raise PlotError(f"{case / name}.dat: {control_name} never changes")
+    return data, control_edges
+
+
+def powerdown_plot(runs, output):
+    bench = Bench(runs, "powerdown")
+    figure, (outputs, supply) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                             gridspec_kw={"height_ratios": [2, 1]})
+    for mode, case in bench.cases.items():
+        data, control_edges = control_data(case, "powerdown", "PD")
+        suffix = f", {MODES[mode]}" if len(bench.cases) > 1 else ""
+        outputs.plot(data["time"], data["plus"], label="OUTP" + suffix)
+        outputs.plot(data["time"], data["minus"], label="OUTN" + suffix)
+        supply.plot(data["time"], data["idd_ma"], linewidth=0.8)
+        for edge in control_edges:
+            for axes in (outputs, supply):
+                axes.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
+    outputs.set_ylabel("output (V)")
+    outputs.legend(fontsize=8)
+    outputs.set_title("PD asserted and released, gain of two (powerdown bench)")
+    supply.set_ylabel("VDD current (mA)")
+    supply.set_xlabel("time (us), dashed lines at the edges of PD")
+    finish(figure, bench, "powerdown_tt.png", output)
+
+
+def modechange_plot(runs, output):
+    """Each output in mV from its value before the first edge, around each edge of MODE."""
+    bench = Bench(runs, "modechange")
+    if len(bench.cases) != 1:
+        raise PlotError(f"{bench.run / 'modechange'}: one {CORNER} case expected, found {len(bench.cases)}")
+    (case,) = bench.cases.values()
+    data, control_edges = control_data(case, "modechange", "MODE")
+    time = data["time"]
+    figure, axes = plt.subplots(2, len(control_edges), figsize=SIZE, sharey="row", squeeze=False,
+                                gridspec_kw={"height_ratios": [2, 1]})
+    before = control_edges[0] - 0.1
+    changes = {label: (data[column] - np.interp(before, time, data[column])) * 1e3
+               for column, label in (("plus", "OUTP"), ("minus", "OUTN"))}
+    for index, edge in enumerate(control_edges):
+        window = (time >= edge - 0.2) & (time <= edge + 0.8)
+        low_after = data["control"][np.searchsorted(time, edge + 0.1)] < data["control"].max() / 2
+        target = "low power" if low_after else "fast"
+        for label, change in changes.items():
+            axes[0, index].plot((time[window] - edge) * 1e3, change[window], label=label, linewidth=0.8)
+        axes[1, index].plot((time[window] - edge) * 1e3, data["idd_ma"][window], linewidth=0.8)
+        axes[0, index].set_title(f"to {target} at {edge:.1f} us", fontsize=9)
+        axes[1, index].set_xlabel("time from the edge (ns)")
+    axes[0, 0].set_ylabel("output change (mV)")
+    axes[1, 0].set_ylabel("VDD current (mA)")
+    axes[0, 0].legend(fontsize=8)
+    figure.suptitle("MODE changed in the gain-of-two loop (modechange bench)", fontsize=10)
+    finish(figure, bench, "modechange_tt.png", output)
 
 
 def main():
-    PLOTS.mkdir(parents=True, exist_ok=True)
-    loop_plot()
-    settle_plot()
+    parser = argparse.ArgumentParser(description="Typical curves for the datasheet, from the benches' run folders.")
+    parser.add_argument("runs", nargs="+", help="spec folders of signoff runs, searched in order for each bench")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args()
+
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        loop_plot(args.runs, output)
+        settle_plot(args.runs, output)
+        noise_plot(args.runs, output)
+        icmr_plot(args.runs, output)
+        powerdown_plot(args.runs, output)
+        modechange_plot(args.runs, output)
+    except (PlotError, WaveformError) as error:
+        sys.exit(f"plots: {error}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,186 @@
+railfda datasheet
+=================
+
+railfda is a fully differential two-stage amplifier that drives the sampling capacitors of a 14-bit SAR converter on SKY130 at 3.3 V. A native NMOS input pair feeds a PMOS folded cascode, so the input common mode can run from 0.6 to 2.6 V with one pair. A floating class-AB control in the summing branches drives a common-source output stage on each side. Miller capacitors with nulling resistors compensate the differential loop, and a continuous-time CMFB amplifier holds the output common mode at VOCM. A constant-gm bias with start-up sets every current. MODE selects a fast setting for a 2.5 MS/s SAR or a low-power setting for 500 kS/s.
+
+.. code-block:: text
+
+    PD, MODE --> [ bias ] --> bias lines to every block
+                                    |
+    INP ---> [ stage1 ] --pgate_p, ngate_p--> [ outstage ] ---+---> OUTP
+    INN ---> [        ] --pgate_n, ngate_n--> [          ] ---+---> OUTN
+                 ^ cmc              ^                         |
+                 |                  +------ [ comp ] <--------+
+                 +--------- [ cmfb ] <--- OUTP, OUTN, VOCM ---+
+
+The first stage is drawn and extracted. The bias, output stage, CMFB and compensation are schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - ground
+     - also the substrate and the body of the native pair
+   * - INP, INN
+     - input
+     - differential input, common mode 0.6 to 2.6 V
+   * - OUTP, OUTN
+     - output
+     - OUTP rises with INP
+   * - VOCM
+     - input
+     - output common mode
+   * - MODE
+     - input
+     - high selects fast, low selects low power
+   * - PD
+     - input
+     - high powers down every current, with the outputs at high impedance
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+     - note
+   * - supply, VDD to VSS
+     - 3.0 to 3.6 V
+     - 3.3 V nominal
+   * - temperature
+     - -40 to 125 C
+     -
+   * - input common mode
+     - 0.6 to 2.6 V
+     - held at 3.0 V by the ICMR rows
+   * - output swing
+     - 1.15 to 2.15 V per side
+     - 2 Vpp differential at 1.65 V common mode
+   * - VOCM
+     - 1.65 V
+     - every figure is taken at 1.65 V
+   * - MODE, PD
+     - VSS or VDD
+     - static levels, decoded by inverters inside the blocks
+   * - load per output
+     - 2 pF behind a SAR sampling switch, and the gain-of-two network
+     - see the application circuit
+
+railfda has no clocked logic. MODE and PD are static levels, buffered by g5v0d10v5 inverters inside the blocks that use them, so there is no RTL, no reset test and no digital flow.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the values of the sign-off run named in its first line, with the first stage extracted from its layout and the other four blocks as schematics. Each line gives the least, typical (tt) and greatest figure over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - res and cap
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 125 C
+     - high
+   * - ff_cold
+     - ff
+     - 3.6 V
+     - -40 C
+     - low
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - high
+   * - ss_hot_rlow
+     - ss
+     - 3.6 V
+     - 125 C
+     - low
+
+Rows that the specification states at tt alone (supply current, the first sampled-error row) and the mismatch rows (30 fixed seeds at tt) have only a tt figure. Input noise is estimated from ``.noise``, because ngspice devices are silent in transient. Model rows come from the model bench of the same run. doc/crossings.rst has the same rows at the four crossings of the ranges that these corners never pair, where the supply current reaches 4.85 mA in fast mode at ff, 125 C, 3.0 V with res low.
+
+.. include:: datasheet_tables.rst
+
+Typical curves
+--------------
+
+Every curve is at tt. The captions name the run folder and whether the curve comes from the extracted first stage or the model.
+
+Open-loop gain and phase in both modes, from the loop bench:
+
+.. image:: plots/loop_tt.png
+
+The 1 V differential step in the gain-of-two loop, from the settle bench:
+
+.. image:: plots/settle_tt.png
+
+THD against frequency and against output amplitude, from the model, with the transistor point of the thd row at 1 MHz and 2 Vpp:
+
+.. image:: plots/thd_model_tt.png
+
+Input-referred noise density in both modes, from ``.noise`` of the open-loop bench (8.98 nV/rtHz at 1 MHz in fast mode, 11.5 nV/rtHz in low power):
+
+.. image:: plots/noise_tt.png
+
+Open-loop gain over input common mode at 3.0 V, from the ICMR bench:
+
+.. image:: plots/icmr_tt.png
+
+Error at the end of the track phase against track time, for a step from the bottom code to the top code, from the model, with the worst code of the function bench at each SAR timing:
+
+.. image:: plots/track_model_tt.png
+
+The drawn first stage, 61.7 x 136.6 um:
+
+.. image:: plots/stage1_layout.png
+
+Application circuit
+-------------------
+
+railfda is characterised in a gain of two. Each source reaches its input through 50 ohm and one 2 kohm res_high_po unit, and two units in series run from each output back to the opposite input. Each output drives a SAR sampling switch, two g5v0d10v5 nfets of W 40 um and L 0.5 um in one isolated p-well tied to their midpoint, into 2 pF of cap_mim_m3_1. The switch gate swings from 0 to 3.3 V. The SAR tracks for 100 ns at 2.5 MS/s in fast mode and for 1 us at 500 kS/s in low power.
+
+The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 um units of the benches move that ratio by 1 to 3 % in a mismatch draw, far more than the 0.1 %FS sampled-error limit. A system that needs the gain to that accuracy must draw larger, interleaved units or calibrate the gain. The amplifier's own gain error in this loop is 0.007 % at tt, as the model gives it.
+
+Power-down and mode change
+--------------------------
+
+With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``). In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.31 nA. In a 200 us run of the same bench, outside CI, the supply current was still about 400 nA 2 us after PD was asserted, 34 nA at 20 us and 1.8 nA at 200 us. We have not traced which nodes discharge so slowly. After PD is released the outputs are back within 0.1 % of their value in 608 ns at tt and 845 ns at ss_cold. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
+
+.. image:: plots/powerdown_tt.png
+
+MODE is meant as a static level. A change while the loop holds its output (``benches/modechange.sp``) gives a glitch of 42 mV from fast to low power and 24 mV back, and the outputs are within 0.1 % again after 100 ns and 151 ns at tt. The worst at the five corners is a 51 mV glitch and 177 ns at ss_hot_rlow. In fast mode the free plate of the extra compensation capacitor is held at its node's level, so that it does not float. A SAR should not sample within 200 ns of a mode change.
+
+.. image:: plots/modechange_tt.png
+
+Not characterised
+-----------------
+
+- VOCM other than 1.65 V. The output stage has 0.85 V of room to either rail at 2 Vpp, so the plan allows 1.5 to 1.8 V, but no bench runs there.
+- The output common mode under mismatch. In the mismatch draws of the crossings runs it ends 11 mV (extracted) to 20 mV (schematic) from VOCM, and no row holds it.
+- PSRR and offset away from tt. The specification asks for them at the worst of a fixed-seed mismatch run, which CI makes at tt.
+- Supply current away from tt. The specification states it at 3.3 V, 27 C and typical process, and the constant-gm bias raises it to 4.85 mA at ff, 125 C, 3.0 V with res low.
+- Loads other than the SAR sampling load and the gain-of-two network.
+- Layout of the bias, output stage, CMFB and compensation. Only the first stage is drawn, and its extraction gives capacitance only.
+- Noise in transient and the noise of a sampled output, which ngspice cannot simulate. The noise figures are estimates from ``.noise``.
+- THD above 5 MHz and amplitudes above 2 Vpp, where the model's flat open-loop harmonics no longer hold.

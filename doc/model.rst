@@ -1,0 +1,136 @@
+Amplifier model
+===============
+
+The model in ``model/amplifier.py`` treats railfda as the two-stage Miller amplifier of any amplifier text, closed in the gain-of-two loop of the SAR front end. It predicts the gain error, the 0.1 % settling time of a 1 V step, the error left at the end of a SAR track phase, the closed-loop HD2 and HD3, and the input noise. Its parameters come from block simulations at the same corner, which the command bench ``model`` (``benches/model_bench.py``) runs through the sign-off, so the extracted first stage is in them wherever the configuration has its layout.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - meaning
+     - block simulation
+   * - A0
+     - open-loop differential DC gain
+     - open-loop AC of the whole amplifier with the gain-of-two network and the SAR load, broken at DC
+   * - omega_u
+     - open-loop unity-gain frequency
+     - same run
+   * - p2
+     - output pole
+     - same run, from the phase lag beyond 90 deg at omega_u
+   * - beta
+     - feedback factor, Rin/(Rin + Rf)
+     - the gain-of-two network with its 50 ohm sources
+   * - Cc
+     - Miller capacitance per side, with the low-power extra capacitor in that mode
+     - the compensation cell alone
+   * - gm1
+     - input device transconductance
+     - omega_u Cc
+   * - I_slew
+     - largest differential stage 1 current into Cc
+     - an open-loop step of the whole amplifier
+   * - HD2, HD3
+     - open-loop harmonics of one output, 0.5 V peak, 1 MHz, into 6 kohm and 2 pF
+     - the output stage driven open loop
+   * - gm_fold, gm_sink
+     - transconductance of a folding source and of a sink
+     - the bias cell driving copies of those devices
+
+Equations
+---------
+
+Small signal. The dominant pole is p1 = omega_u / A0, with omega_u = gm1 / Cc, and the open-loop gain is
+
+    A(s) = A0 / ((1 + s/p1) (1 + s/p2))
+
+The loop gain is T(s) = beta A(s). The relative gain error is 1 / (1 + A0 beta), and the closed loop has the natural frequency omega_n = sqrt(beta omega_u p2) and damping zeta = sqrt(p2 / (beta omega_u)) / 2.
+
+Large step. Stage 1 is a transconductor that saturates at I_slew. With the output step V and the output v, the error at the input is beta (V - v), and
+
+    Cc dx/dt = clip(gm1 beta (V - v), -I_slew, I_slew) - (gm1/A0) x
+    dv/dt = p2 (x - v)
+
+The first line is the Miller integrator with its finite DC gain, and the second is the output pole. A small step settles with the closed-loop time constant 1/(beta omega_u), so to 0.1 % in ln(1000) time constants. A large step first slews at I_slew/Cc until the remaining error is small enough for the linear loop to follow. The 0.1 % settling time is the last exit of v from V +- 0.1 % of the step. The track-phase error is |v(t_track) - V| in % of the 2 V full scale, for a step from the bottom code (-1 V) to the top code (+1 V) with the loop settled at the bottom code before it, so it holds the settling tail and the gain error at the top code.
+
+Distortion. A harmonic of order k, read open loop at the same output amplitude, is divided by the return difference at its own frequency:
+
+    HD_k,closed = HD_k,open / |1 + T(j k omega)|
+
+HD2 grows in proportion to the amplitude and HD3 to its square. HD3 therefore sees the loop gain at 3 MHz for a 1 MHz tone, which is a third of the loop gain at 1 MHz.
+
+Noise. The thermal noise of the folded cascode, referred to the input and summed over both sides, is
+
+    en^2 = 2 (4 k T gamma / gm1) (1 + gm_fold/gm1 + gm_sink/gm1)
+
+with gamma = 2/3.
+
+Against the transistors
+-----------------------
+
+The figures below come from the model bench in the sign-off run of 2026-12-25 (``signoff run signoff/railfda.toml``, extracted first stage, other blocks as schematics), and the transistor figures from the rows of the same run. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.1 % settling, model / transistors
+     - difference
+     - track error, fast, model / transistors
+     - track error, low power, model / transistors
+     - THD, model HD3 / transistors
+     - noise at 1 MHz, model / transistors
+   * - tt
+     - 38.8 / 37.2 ns
+     - 4.1 %
+     - 0.0034 / 0.0042 %FS
+     - 0.0032 / 0.0040 %FS
+     - -117.1 / -115.4 dB
+     - 5.2 / 9.0 nV/rtHz
+   * - ss_hot
+     - 51.1 / 48.8 ns
+     - 4.6 %
+     - 0.0062 / 0.0074 %FS
+     - 0.0051 / 0.0066 %FS
+     - -95.5 / -95.2 dB
+     - 6.7 / 11.3 nV/rtHz
+   * - ff_cold
+     - 29.2 / 28.2 ns
+     - 3.6 %
+     - 0.0026 / 0.0035 %FS
+     - 0.0025 / 0.0031 %FS
+     - -118.4 / -122.3 dB
+     - 4.1 / 7.3 nV/rtHz
+   * - ss_cold
+     - 47.9 / 46.9 ns
+     - 2.0 %
+     - 0.0021 / 0.0027 %FS
+     - 0.0027 / 0.0030 %FS
+     - -89.9 / -90.2 dB
+     - 4.4 / 7.5 nV/rtHz
+   * - ss_hot_rlow
+     - 32.5 / 30.2 ns
+     - 7.5 %
+     - 0.0101 / 0.0126 %FS
+     - 0.0060 / 0.0079 %FS
+     - -95.6 / -96.0 dB
+     - 6.3 / 11.4 nV/rtHz
+
+The model's parameters at tt, fast mode, are A0 = 92.8 dB with the network loading the outputs, a unity-gain frequency of 79.3 MHz, p2 at 190 MHz, Cc = 5.52 pF, gm1 = 2.75 mS, I_slew = 402 uA and beta = 0.339.
+
+Where they part:
+
+- Settling. The model is 2 to 7.5 % slow at every corner. It leaves out the nulling zero, the class-AB output stage's own slew limit and every pole above p2. These runs do not separate their shares.
+- Track error. The model reads 20 to 30 % below the transistors, at 0.002 to 0.013 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
+- gm1. omega_u Cc gives 2.75 mS at tt against 3.23 mS for the pair alone, because the output pole and the folding node already take phase and gain at omega_u. The loop uses omega_u Cc, so that the unity-gain frequency is the measured one. The noise uses the pair's own gm.
+- THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.4 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), and within 4 dB at tt and ff_cold, where both are below -115 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
+- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks. Flicker noise of the native pair at 1 MHz, the cascodes, the output stage and the 50 ohm sources (1.3 nV/rtHz) are left out. No row reads the model's noise, and the datasheet quotes the transistor figure.
+
+Records too long for CI come from the model at tt, with the transistor points that the sign-off run makes (``make plots``, which runs ``tools/model_records.py``):
+
+.. image:: plots/thd_model_tt.png
+
+.. image:: plots/track_model_tt.png
