@@ -51,7 +51,7 @@ The plan of railfda was reviewed against the specification before design work be
      - The CI time counted too few transients.
      - low
      - Every transient is counted.
-     - The CI run on a clean clone took 533 s on 8 cores on 2026-12-25, with the extracted first stage at five corners, the mismatch rows, the layout checks and both planted faults, and no model yet.
+     - The CI run on a clean clone took 602 s on 8 cores on 2026-12-25, with the extracted first stage at five corners, the mismatch rows, the model bench, the layout checks and the three planted faults.
    * - R9
      - The output pole was placed from the load alone, and ff_cold shrinks Cc.
      - low

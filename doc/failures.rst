@@ -74,6 +74,11 @@ Output-stage reference 90 degrees off
 
 The output-stage bench built its reference sine at 90 degrees plus the AC phase of the stage, while the output sits at the AC phase itself, so the polarity check compared two sines in quadrature and passed or failed on the sign of a rounding error. It failed at ss_hot_rlow, which the review of the first cut had read as a symptom of the cascode bias. The reference now takes the AC phase, and the differential output sits within 0.01 degree of it at the five locked corners.
 
+Model track error twice the gain error
+--------------------------------------
+
+The first cut of the model stepped its output from zero to the full 2 V, so its track error held the gain error over 2 V and read 0.0067 %FS at tt against 0.0042 %FS from the function bench. The function bench steps from the bottom code to the top code, -1 V to +1 V, and the static error at the top code is the gain error over 1 V. The model now starts settled at the bottom code and reads 0.0034 %FS.
+
 Bench traps in ngspice
 ----------------------
 
@@ -82,3 +87,4 @@ Bench traps in ngspice
 - A vector from an earlier plot must be named with its plot (``ac1.gain_mid``) after a later analysis, or the PSRR and ICMR benches read the wrong run.
 - The sign-off's ngspice start-up file sets ``ngbehavior=hsa`` for the kit. A scratch deck run without it read the output common mode 11 mV lower at tt than the sign-off's run of the same netlist. Scratch runs now use the sign-off's start-up file.
 - The extracted first stage names its devices by finger (``X0`` to ``X223``), so a bench cannot read a cascode current by the schematic name. The function and settle benches read it from an unloaded copy of the cascode whose terminals follow the drawn device's nets.
+- The model bench's open-loop slew transient in low power stopped with "Timestep too small" at its end time when its largest step equalled its print step. The two are now set apart.

@@ -71,7 +71,7 @@ with gamma = 2/3.
 Against the transistors
 -----------------------
 
-The figures below come from the model bench in the sign-off run of 2026-12-25 (``signoff run signoff/railfda.toml``, extracted first stage, other blocks as schematics), and the transistor figures from the rows of the same run. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
+The figures below come from the model bench in the sign-off run that ``make main`` made on a clean clone on 2026-12-25 (``signoff run signoff/railfda.toml``, extracted first stage, other blocks as schematics), and the transistor figures from the rows of the same run. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,9 @@
 
 railfda is a fully differential two-stage amplifier that drives the sampling capacitors of a 14-bit SAR converter on SKY130 at 3.3 V. A native NMOS input pair (nfet_05v0_nvt) feeds a PMOS folded cascode. The summing branches hold a floating class-AB control for a common-source output stage on each side. Miller capacitors with nulling resistors compensate the differential loop, and a continuous-time CMFB amplifier steers part of the folding current to set the output common mode. A constant-gm bias with start-up and power-down sets every current. MODE selects a fast setting or a low-power setting, which cuts the bias currents and switches in an extra compensation capacitor.
 
-The circuit is hand-written SPICE in `ip/`, one leaf cell per file, and `ip/railfda.sp` only instantiates the cells. railfda has no clocked logic. MODE and PD are static levels, decoded by g5v0d10v5 inverters inside the blocks that use them.
+The circuit is hand-written SPICE in `ip/`, one leaf cell per file, and `ip/railfda.sp` only instantiates the cells. railfda has no clocked logic. MODE and PD are static levels, decoded by g5v0d10v5 inverters inside the blocks that use them, so there is no RTL, no reset test and no OpenROAD flow.
+
+The datasheet is doc/datasheet.rst, and the model of settling, distortion and noise is described in doc/model.rst.
 
 ```
  PD, MODE --> [ bias ] --> bias lines to every block
@@ -38,7 +40,7 @@ The extraction gives wiring capacitance only; junction areas are in the schemati
 | sampled error at the end of track, fast, tt | at most 0.1 %FS | 0.0044 %FS | 0.0042 %FS | tt only | tt only |
 | sampled error at the end of track | at most 0.1 %FS | 0.0044 / 0.0040 %FS | 0.0042 / 0.0040 %FS | 0.0126 %FS (ss_hot_rlow, fast) | 0.0126 %FS (ss_hot_rlow, fast) |
 | start-up | at most 10 us | 1.27 / 1.59 us | 1.28 / 1.61 us | no figure at ss_hot_rlow, fast (see below); 2.17 us elsewhere (ss_cold, low power) | 2.21 us (ss_cold, low power) |
-| model settling against transistors | at most 15 % | open, no model yet | open | | |
+| model settling against transistors | at most 15 % | 3.4 % | 4.1 % | 6.3 % (ss_hot_rlow) | 7.5 % (ss_hot_rlow) |
 | input noise at 1 MHz (stretch) | at most 12 nV/rtHz | 9.00 nV/rtHz | 8.98 nV/rtHz | 11.47 nV/rtHz (ss_hot_rlow) | 11.44 nV/rtHz (ss_hot_rlow) |
 | 0.1 % settling of a 1 V step (stretch) | at most 60 ns | 37.9 ns | 37.2 ns | 49.4 ns (ss_hot) | 48.8 ns (ss_hot) |
 | untrimmed offset, sigma of 30 seeds (stretch) | at most 5 mV | 1.45 mV | 1.65 mV | tt only | tt only |
@@ -60,10 +62,14 @@ The project adds rows of its own, held at every corner in the same runs (extract
 | sink Vds over its saturation voltage | at least 50 mV | 141 / 242 mV | 102 mV (ss_cold, fast) |
 | THD, every one of 30 seeds, tt | at most -70 dB | -92.5 dB | tt only |
 | DC gain, every one of 30 seeds, tt | at least 80 dB | 98.2 / 103.5 dB | tt only |
+| model error at the end of the 100 ns track, fast | at most 0.1 %FS | 0.0034 %FS | 0.0101 %FS (ss_hot_rlow) |
+| model error at the end of the 1 us track, low power | at most 0.1 %FS | 0.0032 %FS | 0.0060 %FS (ss_hot_rlow) |
 
-The run ends in SIGNOFF OPEN, because the model row is still open. The open items and their reasons are in `signoff/pending`, which the test command prints. Both planted faults of this configuration and of the first-stage configuration are caught (see below).
+Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The model rows come from the command bench `model` (`benches/model_bench.py`), which simulates the blocks at each corner, with the extracted first stage, and runs the transistor settling transient beside the model's prediction. Its schematic column comes from `signoff sim signoff/railfda.toml model --schematic` of the same day. Three planted faults are caught: the cascode-bias and Miller-capacitor faults below in this configuration, and the layout fault in the first-stage configuration.
 
 The cascode lines pbc and nbc come from Sooch stacks, so each folding source and sink keeps its saturation voltage plus a fixed margin at every corner; the two margin rows above hold it, and the planted fault `tests/faults/pbc_lower_pfet_too_wide.patch` (the lower pfet of the pbc stack copied at the width of the upper one) is caught by the fold-margin row. The CMFB pair is native, like the input pair.
+
+The planted fault `tests/faults/miller_caps_sized_per_side.patch` draws each Miller capacitor for the whole capacitance of its side, so Cc doubles. The model's error at the end of the 100 ns track rises to 0.38 %FS at ss_hot, and the fast track-error row catches it.
 
 `make crossings` runs every bench once, outside CI, at the four crossings of the specification's ranges that the locked corners never pair. doc/crossings.rst has its tables for the extracted stage and the schematic: every row is met at every crossing, and the supply current, which the specification states at tt alone, reads 4.85 mA at ff, 125 C, 3.0 V, res low.
 
@@ -71,7 +77,7 @@ The cascode lines pbc and nbc come from Sooch stacks, so each folding source and
 
 ![Settling](doc/plots/settle_tt.png)
 
-The plots are made by `make plots` from the loop and settle benches at tt (schematic).
+The plots are made by `make plots` from the loop and settle benches at tt, with the extracted first stage. The datasheet has the other typical curves.
 
 ## First-stage layout
 
@@ -111,7 +117,7 @@ Every source and drain stripe is drawn 0.29 um long (one contact and 0.06 um to 
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and `signoff`, the sign-off command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 or later with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib and gdstk), and `signoff`, the sign-off command. `make test` and `make main` install the packages from `requirements.txt` themselves, and stop with a message, before anything is built, when ngspice, `signoff` or the kit is missing. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -121,7 +127,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run of `.ci/run` on a clean clone with an empty HOME took 533 s on 8 cores (2026-12-25), against an aim of 30 minutes. The main configuration takes most of it, with the extracted first stage at five corners, the 30-seed mismatch rows and the planted fault; the first-stage configuration takes about 60 s.
+It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run of `.ci/run` on a clean clone with an empty HOME took 602 s on 8 cores (2026-12-25), against an aim of 30 minutes. The main configuration takes most of it, with the extracted first stage at five corners, the 30-seed mismatch rows, the model bench and two planted faults; the first-stage configuration takes about 60 s.
 
 The main job, on a fresh machine:
 
@@ -129,7 +135,7 @@ The main job, on a fresh machine:
 make main
 ```
 
-It builds the tables at every corner, runs the sign-off and prints its table of results. While designing, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make crossings` runs every bench at the four crossings of the specification's ranges, outside CI, and rewrites the tables of doc/crossings.rst.
+It installs the packages, builds the tables at every corner, draws the first stage, runs the sign-off of the main configuration and prints its table of results. On a clean clone with an empty HOME it took 519 s on 8 cores (2026-12-25). After it, `make datasheet` runs the datasheet's own benches at tt and writes the tables of doc/datasheet.rst from its run, and `make plots` draws the curves. While designing, `make sim BENCH=loop CORNER=tt` runs one bench at one corner. `make crossings` runs every bench at the four crossings of the specification's ranges, outside CI, and rewrites the tables of doc/crossings.rst.
 
 ## Layout of the repository
 
@@ -137,7 +143,10 @@ It builds the tables at every corner, runs the sign-off and prints its table of 
 |---|---|
 | `ip/` | the top cell and the five leaf cells |
 | `benches/` | one ngspice deck per bench, the SAR load, the gain-of-two network and the post scripts |
-| `model/` | waveform reading, harmonic and settling extraction used by the post scripts |
+| `model/` | the amplifier model, and the waveform reading, harmonic and settling extraction used by the post scripts |
+| `tools/datasheet.py` | the tables of doc/datasheet.rst, from a sign-off run |
+| `tools/model_records.py` | the model's THD and track-error curves, with the transistor points |
+| `benches/datasheet.toml` | the power-down, mode-change and noise-density benches of the datasheet, for `make datasheet` |
 | `tools/gmid.py` | gm/ID tables from ngspice sweeps, and the sizing lookup |
 | `layout/` | the layout script of the first stage |
 | `tools/plot_layout.py` | the picture of a GDS cell |
@@ -145,4 +154,4 @@ It builds the tables at every corner, runs the sign-off and prints its table of 
 | `benches/crossings.toml` | the crossings of the specification's ranges, for `make crossings` |
 | `tests/faults/` | the planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, failure notes, crossings, plots |
+| `doc/` | datasheet, model, design review, failure notes, crossings, plots |
