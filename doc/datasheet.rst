@@ -125,7 +125,7 @@ Rows that the specification states at tt alone (supply current, the first sample
 Typical curves
 --------------
 
-Every curve is at tt. The captions name the run folder and whether the curve comes from the extracted first stage or the model.
+Every curve is at tt, with the extracted first stage. The loop, settle and ICMR curves and the model's curves come from the sign-off run that ``make main`` made on a clean clone on 2026-12-25, and the noise, power-down and mode-change curves from ``make datasheet`` of the same day. Each caption names its run folder and its view.
 
 Open-loop gain and phase in both modes, from the loop bench:
 
@@ -160,7 +160,7 @@ Application circuit
 
 railfda is characterised in a gain of two. Each source reaches its input through 50 ohm and one 2 kohm res_high_po unit, and two units in series run from each output back to the opposite input. Each output drives a SAR sampling switch, two g5v0d10v5 nfets of W 40 um and L 0.5 um in one isolated p-well tied to their midpoint, into 2 pF of cap_mim_m3_1. The switch gate swings from 0 to 3.3 V. The SAR tracks for 100 ns at 2.5 MS/s in fast mode and for 1 us at 500 kS/s in low power.
 
-The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 um units of the benches move that ratio by 1 to 3 % in a mismatch draw, far more than the 0.1 %FS sampled-error limit. A system that needs the gain to that accuracy must draw larger, interleaved units or calibrate the gain. The amplifier's own gain error in this loop is 0.007 % at tt, as the model gives it.
+The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 um units of the benches move that ratio by 1 to 3 % in a mismatch draw, far more than the 0.1 %FS sampled-error limit. A system that needs the gain to that accuracy must draw larger, interleaved units or calibrate the gain. The amplifier's own gain error in this loop is 0.007 % at tt, as the model gives it from the clean-clone run.
 
 Power-down and mode change
 --------------------------

@@ -38,7 +38,7 @@ Parameters
      - the output stage driven open loop
    * - gm_fold, gm_sink
      - transconductance of a folding source and of a sink
-     - the bias cell driving copies of those devices
+     - the bias cell driving a copy of the first-stage schematic, with cmc and the stage outputs held at the loop's operating point
 
 Equations
 ---------
@@ -127,7 +127,7 @@ Where they part:
 - Track error. The model reads 20 to 30 % below the transistors, at 0.002 to 0.013 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
 - gm1. omega_u Cc gives 2.75 mS at tt against 3.23 mS for the pair alone, because the output pole and the folding node already take phase and gain at omega_u. The loop uses omega_u Cc, so that the unity-gain frequency is the measured one. The noise uses the pair's own gm.
 - THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.4 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), and within 4 dB at tt and ff_cold, where both are below -115 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
-- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks. Flicker noise of the native pair at 1 MHz, the cascodes, the output stage and the 50 ohm sources (1.3 nV/rtHz) are left out. No row reads the model's noise, and the datasheet quotes the transistor figure.
+- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks, with gamma = 2/3. The noise-density bench of ``make datasheet`` reads 43.7 nV/rtHz at 10 kHz and 8.98 nV/rtHz at 1 MHz at tt in fast mode. If the excess at 10 kHz is taken as pure 1/f noise, flicker noise still gives 4.3 nV/rtHz at 1 MHz, and the white part is 7.9 nV/rtHz, of which the 50 ohm sources give 1.3 nV/rtHz. The model's 5.2 nV/rtHz is then two thirds of the amplifier's own white noise, which points at a larger excess noise factor in the kit's models than gamma = 2/3. We have not split the MOSFET noise further, because ngspice itemises only the resistors' noise in this netlist. No row reads the model's noise, and the datasheet quotes the transistor figure.
 
 Records too long for CI come from the model at tt, with the transistor points that the sign-off run makes (``make plots``, which runs ``tools/model_records.py``):
 

@@ -1,10 +1,3 @@
-"""Tables of doc/datasheet_tables.rst, from the values.csv of sign-off runs.
-
-    python3 tools/datasheet.py --output doc/datasheet_tables.rst \
-        --name "signoff run signoff/railfda.toml" --date 2026-12-25 \
-        "extracted=build/signoff/railfda/spec"
-"""
-
 import argparse
 import csv
 import math
@@ -249,7 +242,7 @@ def table(title, folder, view, specs, corners, pending):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Tables of doc/datasheet_tables.rst, from the values.csv of sign-off runs.")
     parser.add_argument("runs", nargs="+", metavar="VIEW=FOLDER",
                         help="the spec folder of one run, with VIEW extracted or schematic")
     parser.add_argument("--output", required=True)
