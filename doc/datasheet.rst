@@ -125,7 +125,7 @@ Rows that the specification states at tt alone (supply current, the first sample
 Typical curves
 --------------
 
-Every curve is at tt, with the extracted first stage. The loop, settle and ICMR curves and the model's curves come from the sign-off run that ``make main`` made on a clean clone on 2026-12-25, and the noise, power-down and mode-change curves from ``make datasheet`` of the same day. Each caption names its run folder and its view.
+Every curve is at tt, with the extracted first stage. The model's curves come from the sign-off run that ``make main`` made on a clean clone on 2026-12-25. The loop, settle and ICMR curves come from an earlier sign-off run of the same day on the same circuits, whose DC gain, THD, noise and settling figures the clean-clone run repeats exactly, and the noise, power-down and mode-change curves from ``make datasheet`` of the same day. Each caption names its run folder and its view.
 
 Open-loop gain and phase in both modes, from the loop bench:
 
