@@ -127,7 +127,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run of `.ci/run` on a clean clone with an empty HOME took 602 s on 8 cores (2026-12-25), against an aim of 30 minutes. The main configuration takes most of it, with the extracted first stage at five corners, the 30-seed mismatch rows, the model bench and two planted faults; the first-stage configuration takes about 60 s.
+It builds the gm/ID tables, runs the pytest cases, draws the first stage, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run of `.ci/run` on a clean clone with an empty HOME took 602 s and 656 s in two runs on 8 cores (2026-12-25), against an aim of 30 minutes. The main configuration takes most of it, with the extracted first stage at five corners, the 30-seed mismatch rows, the model bench and two planted faults; the first-stage configuration takes about 60 s.
 
 The main job, on a fresh machine:
 
