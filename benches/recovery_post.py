@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.settling import SettlingError  # noqa: E402
+from model.settling import SettlingError, last_exit  # noqa: E402
 from model.waveform import WaveformError, read_waveform, run_path  # noqa: E402
 
 
@@ -40,19 +40,6 @@ def mean_over(time, values, start, end):
     return float(np.mean(values[window]))
 
 
-def last_exit(time, error, band, start):
-    """Last instant after start at which |error| leaves band, or start when it never does."""
-    outside = np.abs(error) > band
-    exits = np.nonzero(outside)[0]
-    if exits.size == 0:
-        return start
-    last = exits[-1]
-    side = np.sign(error[last])
-    before = side * error[last] - band
-    after = side * error[last + 1] - band
-    return max(time[last] + (time[last + 1] - time[last]) * before / (before - after), start)
-
-
 def recovery(time, output, start, end, options):
     """Time back in the band after start, and the largest excursion from the value before it."""
     if start - options.average < time[0]:
@@ -65,13 +52,8 @@ def recovery(time, output, start, end, options):
 
     segment = (time >= start) & (time <= end)
     segment_time, segment_output = time[segment], output[segment]
-    if abs(segment_output[-1] - final) > band:
-        raise SettlingError(f"output ends {abs(segment_output[-1] - final):.4g} V from its final value "
-                            f"{final:.6g} V at {end:.4g} s, outside its band")
-    back = last_exit(segment_time, segment_output - final, band, start)
-    if end - back < options.hold:
-        raise SettlingError(f"output holds its band for {end - back:.4g} s after {back:.4g} s, "
-                            f"less than {options.hold:.4g} s")
+    back = last_exit(segment_time, segment_output - final, np.full_like(segment_time, band), start,
+                     options.hold, "output")
     return back - start, float(np.max(np.abs(segment_output - previous)))
 
 

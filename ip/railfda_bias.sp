@@ -43,7 +43,7 @@ XMwm2 w pmirror wtop2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=33 l=2 nf=3 ad=9.57 as=
 XMwd w w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ w diode, at the density of the nb line; 20 uA, gm/ID 13.3 at L 1u, table tt
 XMyn pbc w VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=25.58 ps=25.58   $ stack sink, copy of XMwd; 20 uA, gm/ID 13.3 at L 1u, table tt
 XMyc pbc pbc ytri VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.16   $ upper stack pfet, at the density of the folding cascodes; 20 uA, gm/ID 9.0 at L 1u, table tt
-XMyt ytri pbc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ lower stack pfet in triode, alone in low power; its Vsd is the folding sources' Vsd
+XMyt ytri pbc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ lower stack pfet in triode, alone in low power; its Vsd is the folding sources' Vsd, and 1.2 um leaves them 172 mV over saturation at tt (fold_margin)
 XMys yfast slow VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58   $ mode switch, off in low power
 XMyf ytri pbc yfast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=2.78 ps=2.78   $ fast part of the lower pfet, so both modes see about the same Vsd
 

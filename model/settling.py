@@ -32,7 +32,7 @@ def settling_time(t, v, t_step, final, band, hold=0.0, direction=None):
         raise SettlingError(f"output moved from {start:.6g} to {v[-1]:.6g}, against the {_edge(direction)} "
                             f"step to {final:.6g} (swapped edge or sign)")
 
-    exit_time = _last_exit(t, v - final, np.full_like(v, band), t_step, hold, "output")
+    exit_time = last_exit(t, v - final, np.full_like(v, band), t_step, hold, "output")
     return exit_time - t_step
 
 
@@ -54,10 +54,10 @@ def ready_time(t, common, common_target, differential, differential_target, t_re
     if not (np.all(np.isfinite(common_target)) and np.all(np.isfinite(differential_target))):
         raise SettlingError("a target is not finite")
 
-    common_exit = _last_exit(t, common - common_target, np.full_like(t, common_band), t_release, hold,
+    common_exit = last_exit(t, common - common_target, np.full_like(t, common_band), t_release, hold,
                              "common mode")
     band = np.maximum(relative * np.abs(differential_target), floor)
-    differential_exit = _last_exit(t, differential - differential_target, band, t_release, hold,
+    differential_exit = last_exit(t, differential - differential_target, band, t_release, hold,
                                    "differential output")
     return max(common_exit, differential_exit) - t_release
 
@@ -74,7 +74,7 @@ def _record(t, v):
     return t, v
 
 
-def _last_exit(t, error, band, start, hold, what):
+def last_exit(t, error, band, start, hold, what):
     """Last instant after start at which |error| leaves band, or start when it never does."""
     outside = np.abs(error) > band
     if outside[-1]:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write_wrdata
 from scipy.optimize import brentq
 
 from model.waveform import WaveformError
@@ -30,15 +31,6 @@ def two_pole(a0=1e4, f_dominant=8e3, f_output=200e6, frequency=FREQUENCY):
 def unity_frequency(a0, f_dominant, f_output):
     magnitude = lambda f: a0 / math.sqrt((1 + (f / f_dominant) ** 2) * (1 + (f / f_output) ** 2))  # noqa: E731
     return brentq(lambda f: magnitude(f) - 1, 1, 1e11, xtol=1e-3)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15}" for name in names) + " "]
-    lines += ["".join(f" {value:.9e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # OPEN-LOOP AC

@@ -7,20 +7,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 VOCM = 1.65
-
-
-def write_wrdata(path, columns):
-    """Columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15}" for name in names) + " "]
-    lines += ["".join(f" {value:.8e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def run(script, arguments, folder):

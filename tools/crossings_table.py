@@ -7,6 +7,10 @@ from pathlib import Path
 
 CROSSINGS = ["ff_hot_rlow", "ff_hot_rhigh", "ss_cold_rlow", "ff_cold_rhigh"]
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.datasheet import missed, worst  # noqa: E402
+
 LIMIT_FILES = [ROOT / "signoff/railfda.limits.toml", ROOT / "signoff/railfda.toml"]
 
 
@@ -37,20 +41,6 @@ def read_values(folder):
             except ValueError:
                 sys.exit(f"crossings_table: {path}: unparsed value {record['value']!r}")
     return values
-
-
-def worst(samples, low, high):
-    """The value farthest past, or nearest to, the limit on its side."""
-    if high is not None and low is not None:
-        middle = (low + high) / 2
-        return max(samples, key=lambda v: abs(v - middle))
-    if high is not None:
-        return max(samples)
-    return min(samples)
-
-
-def missed(value, low, high):
-    return (low is not None and value < low) or (high is not None and value > high)
 
 
 def limit_text(low, high, unit):
