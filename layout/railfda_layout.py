@@ -1,0 +1,368 @@
+import argparse
+import csv
+import re
+from collections import namedtuple
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+HVI = (75, 20)
+NPC = (95, 20)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# RULES AND PITCHES (um)
+GRID = 0.005
+CUTS = {LICON: (0.17, 0.17), MCON: (0.17, 0.19)}
+SD = 0.29             # source or drain stripe: contact plus 0.06 to each gate
+POLY_END = 0.15       # gate beyond the diffusion at a free end
+GATE_CONTACT = 0.30   # diffusion edge to a gate contact
+LEVEL = 0.60          # gate bus pitch
+BUS = 0.40
+ISLAND_GAP = 0.50
+TAP_WIDTH = 0.41
+TAP_GAP = 0.40
+SIDE_GAP = 0.60       # widest row to the ring sides
+WELL_GAP = 0.50       # p-tap to n-well edge
+WELL_OVERLAP = 0.40   # n-well beyond its tap ring
+HVI_MARGIN = 0.50
+IMPLANT = 0.125
+STRAP = 0.80
+STRAP_GAP = 0.40
+STRAP_MARGIN = 0.30
+TRUNK = 0.80
+
+Device = namedtuple("Device", "name model nets w l nf")
+Finger = namedtuple("Finger", "device index w l sa sb x y")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def number(text):
+    return float(re.sub(r"u$", "", text.lower()))
+
+
+def read_schematic(path, cell):
+    """The subcircuit's ports and {instance: Device}, sizes in um."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, devices, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            model = next(index for index, word in enumerate(words) if "sky130_fd_pr__" in word)
+            values = dict(word.lower().split("=") for word in words[model + 1:] if "=" in word)
+            devices[words[0]] = Device(words[0], words[model], words[1:model], number(values["w"]),
+                                       number(values["l"]), int(values.get("nf", 1)))
+    if ports is None:
+        raise SystemExit(f"{path}: no subcircuit {cell}")
+    return ports, devices
+
+
+# UNIT ORDER AND ISLANDS
+class Gate(str):
+    """A gate net that knows the device it belongs to (None for a dummy)."""
+
+    def __new__(cls, net, device=None):
+        gate = super().__new__(cls, net)
+        gate.device = device
+        return gate
+
+
+def interleave(devices, first, second):
+    """Two-finger units of two matched devices, common centroid where the count allows.
+    The mirror image swaps the two devices."""
+    count = len(units(devices[first]))
+    if len(units(devices[second])) != count:
+        raise SystemExit(f"{first} and {second} need the same number of fingers")
+    half = [(first, second)["01101001"[index % 8] == "1"] for index in range(count)]
+    swap = {first: second, second: first}
+    return half + [swap[name] for name in reversed(half)]
+
+
+def units(device):
+    if device.nf % 2:
+        raise SystemExit(f"{device.name}: nf must be even, so that both ends are its source")
+    return [device.name] * (device.nf // 2)
+
+
+def islands(order, devices):
+    """Two-finger units with the source outside; neighbours whose sources agree share a stripe.
+    An island lists its stripe and gate nets alternately."""
+    groups = []
+    for name in order:
+        drain, gate, source, _ = devices[name].nets
+        if groups and groups[-1][-1] == source:
+            groups[-1] += [Gate(gate, name), drain, Gate(gate, name), source]
+        else:
+            groups.append([source, Gate(gate, name), drain, Gate(gate, name), source])
+    return groups
+
+
+def single(device):
+    """One island of a device with its own stripes, for an odd finger count: drain and source alternate."""
+    drain, gate, source, _ = device.nets
+    group = [source]
+    for index in range(device.nf):
+        group += [Gate(gate, device.name), drain if index % 2 == 0 else source]
+    return group
+
+
+def dummies(group):
+    """The island with a dummy finger at each end, its gate and both stripes on the outer net,
+    so that the end fingers of the mirror see the same diffusion on both sides."""
+    return [group[0], Gate(group[0]), *group, Gate(group[-1]), group[-1]]
+
+
+def finger_size(devices, *names):
+    sizes = {(snap(devices[name].w / devices[name].nf), devices[name].l) for name in names}
+    if len(sizes) != 1:
+        raise SystemExit(f"{', '.join(names)} share a row and need one finger size, not {sorted(sizes)}")
+    return sizes.pop()
+
+
+def span(groups, length, gap=ISLAND_GAP):
+    gates = sum(len(group) // 2 for group in groups)
+    return snap(gates * length + (gates + len(groups)) * SD + gap * (len(groups) - 1))
+
+
+# DRAWING
+class Layout:
+    def __init__(self, cell):
+        self.name = cell
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(cell)
+        self.labels = set()
+        self.fingers = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        (x0, x1), (y0, y1) = sorted((snap(x0), snap(x1))), sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cuts(self, layer, x0, y0, x1, y1):
+        size, space = CUTS[layer]
+        pitch = size + space
+        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
+        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
+        left = snap((x0 + x1 - (columns - 1) * pitch) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                self.square(layer, left + column * pitch, bottom + row * pitch, size)
+
+    def label(self, layer, net, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+        self.labels.add(net)
+
+    def stripe(self, x, y0, y1):
+        self.cuts(LICON, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
+        self.box(LI, x - 0.115, y0 - 0.02, x + 0.115, y1 + 0.02)
+        self.cuts(MCON, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
+        self.box(MET1, x - SD / 2, y0, x + SD / 2, y1)
+
+    def poly_contact(self, x, y):
+        self.square(LICON, x, y, 0.17)
+        self.box(LI, x - 0.115, y - 0.165, x + 0.115, y + 0.165)
+        self.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+    def tap(self, kind, x0, y0, x1, y1, metal=True):
+        (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
+        self.box(TAP, x0, y0, x1, y1)
+        self.box(PSDM if kind == "p" else NSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        self.cuts(LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+        self.box(LI, x0, y0, x1, y1)
+        if metal:
+            self.cuts(MCON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+            self.box(MET1, x0, y0, x1, y1)
+
+    def via1(self, x, y, pads=(-0.16, 0.16)):
+        for offset in pads:
+            self.square(VIA1, x + offset, y, 0.15)
+
+    def drop(self, x, y):
+        """From a met1 bus up to a met2 pad under a trunk"""
+        self.via1(x, y)
+        self.square(MET2, x, y, TRUNK)
+
+    def trunk(self, x, landings, low, high):
+        self.box(MET3, x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, high + TRUNK / 2)
+        for y in landings:
+            for dx in (-0.2, 0.2):
+                for dy in (-0.2, 0.2):
+                    self.square(VIA2, x + dx, y + dy, 0.2)
+
+    def strap(self, y, x0, x1):
+        self.box(MET2, x0, y - STRAP / 2, x1, y + STRAP / 2)
+
+    def rings(self, ptaps, ntaps, half):
+        """Tap stripes across the cell at each y of ptaps and ntaps (their bottoms), joined at the sides."""
+        for kind, taps in (("p", ptaps), ("n", ntaps)):
+            for y in taps:
+                self.tap(kind, -half, y, half, y + TAP_WIDTH)
+            for below, above in zip(taps, taps[1:]):
+                for x in (-half, half - TAP_WIDTH):
+                    self.tap(kind, x, below + TAP_WIDTH, x + TAP_WIDTH, above)
+
+    def write(self, output):
+        output.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(output)
+        table = output.with_suffix(".fingers.csv")
+        with table.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["# Generated by layout/" + self.name + ".py with the GDS beside it: "
+                             "the island distances of every drawn finger, in um."])
+            writer.writerow(Finger._fields)
+            for finger in self.fingers:
+                writer.writerow([finger.device, finger.index, *(f"{value:.3f}" for value in finger[2:])])
+        return table
+
+
+class Row:
+    """Vertical fingers in islands of shared diffusion, from the left edge x (centred if None)."""
+
+    def __init__(self, layout, groups, size, y, x=None):
+        self.layout, (self.finger, self.length) = layout, size
+        self.y0, self.y1 = snap(y), snap(y + self.finger)
+        left = snap(-span(groups, self.length) / 2 if x is None else x)
+        self.x0, self.x1 = left, snap(left + span(groups, self.length))
+        self.stripes, self.gates, self.buses = [], [], {}
+        counts = {}
+        for group in groups:
+            width = span([group], self.length)
+            layout.box(DIFF, left, self.y0, left + width, self.y1)
+            for index, net in enumerate(group):
+                step = index // 2 * (self.length + SD)
+                if index % 2:
+                    x = snap(left + SD + step + self.length / 2)
+                    self.gates.append((x, net))
+                    owner = getattr(net, "device", None)
+                    if owner:
+                        counts[owner] = counts.get(owner, 0) + 1
+                        gate_left, gate_right = x - self.length / 2, x + self.length / 2
+                        layout.fingers.append(Finger(owner, counts[owner], self.finger, self.length,
+                                                     snap(gate_left - left), snap(left + width - gate_right),
+                                                     x, snap((self.y0 + self.y1) / 2)))
+                else:
+                    self.stripes.append((snap(left + SD / 2 + step), net))
+            left += width + ISLAND_GAP
+        for x, _ in self.stripes:
+            layout.stripe(x, self.y0, self.y1)
+
+    def edge(self, side):
+        return self.y1 if side > 0 else self.y0
+
+    def slot(self, side, index):
+        """Centre of the index-th met2 strap counted from the top (side +1) or bottom (-1)."""
+        return snap(self.edge(side) - side * (STRAP_MARGIN + STRAP / 2 + index * (STRAP + STRAP_GAP)))
+
+    def contact_y(self, side, level):
+        return snap(self.edge(side) + side * (GATE_CONTACT + 0.085 + level * LEVEL))
+
+    def gates_to(self, side, levels):
+        """Poly on every gate; gates on a net of levels get a contact and a met1 bus on that side.
+        A dummy gate is tied in li to the outer stripe beside it."""
+        def near(points, x):
+            return any(abs(point - x) < 0.01 for point in points)
+
+        gate_xs = [gx for gx, _ in self.gates]
+        for x, net in self.gates:
+            bottom, top = self.y0 - POLY_END, self.y1 + POLY_END
+            if net in levels and getattr(net, "device", True) is not None:
+                y = self.contact_y(side, levels[net])
+                self.layout.poly_contact(x, y)
+                self.layout.square(MCON, x, y, 0.17)
+                bottom, top = min(bottom, y - 0.165), max(top, y + 0.165)
+                first, last = self.buses.get(net, (y, x, x))[1:]
+                self.buses[net] = (y, min(first, x - 0.3), max(last, x + 0.3))
+            elif getattr(net, "device", True) is None:
+                y = self.contact_y(side, 0)
+                self.layout.poly_contact(x, y)
+                bottom, top = min(bottom, y - 0.165), max(top, y + 0.165)
+                pitch = (self.length + SD) / 2
+                stripe = next(sx for sx, name in self.stripes
+                              if name == net and near([x - pitch, x + pitch], sx) and not near(gate_xs, 2 * sx - x))
+                self.layout.box(LI, min(x, stripe) - 0.115, self.edge(side), max(x, stripe) + 0.115,
+                                y + side * 0.165)
+            self.layout.box(POLY, x - self.length / 2, bottom, x + self.length / 2, top)
+        for y, first, last in self.buses.values():
+            self.layout.box(MET1, first, y - BUS / 2, last, y + BUS / 2)
+
+    def tie(self, net, side, rail):
+        """Dummies: gates and stripes on net strapped in li to the tap rail on that side."""
+        y = self.contact_y(side, 0)
+        for x, name in self.gates:
+            if name == net:
+                self.layout.poly_contact(x, y)
+                self.layout.box(POLY, x - self.length / 2, self.edge(side), x + self.length / 2, y + side * 0.165)
+                self.layout.box(LI, x - 0.115, y, x + 0.115, rail)
+        for x, name in self.stripes:
+            if name == net:
+                self.layout.box(LI, x - 0.115, self.edge(side), x + 0.115, rail)
+
+    def drops(self, net, y):
+        for x, name in self.stripes:
+            if name == net:
+                self.layout.via1(x, y - 0.16, (0,))
+                self.layout.via1(x, y + 0.16, (0,))
+
+    def extend(self, net, y):
+        for x, name in self.stripes:
+            if name == net:
+                self.layout.box(MET1, x - SD / 2, min(y, self.y0), x + SD / 2, max(y, self.y1))
+
+    def implant(self, layer):
+        self.layout.box(layer, self.x0 - IMPLANT, self.y0 - IMPLANT, self.x1 + IMPLANT, self.y1 + IMPLANT)
+
+
+def strap(rows, net, y, x0=None, x1=None):
+    rows[0].layout.strap(y, min(row.x0 for row in rows) if x0 is None else x0,
+                         max(row.x1 for row in rows) if x1 is None else x1)
+    for row in rows:
+        row.drops(net, y)
+    return y
+
+
+# COMMAND LINE
+def main(cell, build, description):
+    """Draw cell with build(schematic) -> (Layout, (width, height)), and write its GDS and finger table."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", nargs="?", default=ROOT / "build" / "layout" / f"{cell}.gds", type=Path)
+    parser.add_argument("--schematic", default=ROOT / "ip" / f"{cell}.sp", type=Path)
+    arguments = parser.parse_args()
+    layout, (width, height) = build(arguments.schematic)
+    table = layout.write(arguments.output)
+    print(f"{arguments.output}: {width:.2f} x {height:.2f} um, {len(layout.fingers)} fingers in {table.name}")
