@@ -65,3 +65,31 @@ def test_a_row_with_no_limit_fails(tmp_path):
     run = write_run(tmp_path / "a", ["no_such_row,ff_hot_rlow mode=1,1.0,dB,schematic"])
     with pytest.raises(SystemExit):
         ct.table("run", ct.read_values(run), ct.read_limits(ct.LIMIT_FILES))
+
+
+def test_a_row_stated_at_tt_alone_is_read_not_judged(tmp_path):
+    run = write_run(tmp_path / "a", [f"idd_fast,{corner} mode=1,4.85,mA,schematic" for corner in ct.CROSSINGS])
+    lines, misses = ct.table("run", ct.read_values(run), ct.read_limits(ct.LIMIT_FILES))
+    assert misses == 0
+    assert lines.count("     - 4.85 (read, past the figure stated at tt)") == 4
+
+
+def test_a_run_reads_every_folder_it_is_given(tmp_path):
+    first = write_run(tmp_path / "a", [f"gain_dc,{corner} mode=1,95.0,dB,schematic" for corner in ct.CROSSINGS])
+    second = write_run(tmp_path / "b", [f"idd_fast,{corner} mode=1,3.5,mA,schematic" for corner in ct.CROSSINGS])
+    values = ct.read_values(first, second)
+    assert sorted(values) == ["gain_dc", "idd_fast"]
+
+
+def test_a_missed_cell_makes_the_script_fail(tmp_path, monkeypatch):
+    run = write_run(tmp_path / "a", [f"gain_dc,{corner} mode=1,79.0,dB,schematic" for corner in ct.CROSSINGS])
+    monkeypatch.setattr("sys.argv", ["crossings_table.py", "--output", str(tmp_path / "out.rst"), f"run={run}"])
+    with pytest.raises(SystemExit):
+        ct.main()
+
+
+def test_a_clean_run_ends_without_error(tmp_path, monkeypatch):
+    run = write_run(tmp_path / "a", [f"gain_dc,{corner} mode=1,95.0,dB,schematic" for corner in ct.CROSSINGS])
+    monkeypatch.setattr("sys.argv", ["crossings_table.py", "--output", str(tmp_path / "out.rst"), f"run={run}"])
+    ct.main()
+    assert (tmp_path / "out.rst").read_text().count("     - 95") == 4
