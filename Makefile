@@ -24,8 +24,11 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every block script; railfda_layout.py is the module they share.
+LAYOUTS := $(filter-out layout/railfda_layout.py,$(wildcard layout/railfda_*.py))
 layout:
-	$(PYTHON) layout/railfda_stage1.py build/layout/railfda_stage1.gds
+	@set -e; for script in $(LAYOUTS); do \
+		$(PYTHON) $$script build/layout/$$(basename $$script .py).gds; done
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
@@ -37,8 +40,8 @@ sim:
 	signoff sim signoff/railfda.toml $(BENCH) --corner $(CORNER)
 
 # DATASHEET
-# Tables and curves come from the sign-off run that make main leaves, with the extracted
-# first stage, and from the datasheet's own benches at tt, which hold no row.
+# Tables and curves come from the sign-off run that make main leaves, with the drawn blocks
+# extracted, and from the datasheet's own benches at tt, which hold no row.
 SIGNOFF_RUN := build/signoff/railfda/spec
 
 datasheet: layout
@@ -49,27 +52,32 @@ datasheet: layout
 
 plots: layout
 	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec
-	$(PYTHON) tools/plot_layout.py build/layout/railfda_stage1.gds --output doc/plots/stage1_layout.png
+	$(PYTHON) tools/plot_layout.py $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUTS)) --output doc/plots/layout.png
 	$(PYTHON) tools/model_records.py $(SIGNOFF_RUN)/model/tt $(SIGNOFF_RUN)/values.csv \
 		--run "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"
 
 # Every bench of the specification's rows, with the bias and output-stage benches of the
 # project rows, once at the crossings of the specification's ranges, outside CI: with the
-# extracted first stage, then all schematic. The sign-off takes no single sample, so the
-# mismatch rows get two seeded draws each. The tables of doc/crossings.rst are written from
-# both runs even when a row misses, and the target then fails with the sign-off's status.
+# drawn blocks extracted, then all schematic. The sign-off takes no single sample, so the
+# mismatch rows get two seeded draws each. The supply current is stated at tt alone, so its
+# bench runs apart and its verdict is not used; the table script still fails when it gives
+# no figure. The tables of doc/crossings.rst are written from both runs even when a row
+# misses, and the target then fails.
 CROSSINGS := ff_hot_rlow,ff_hot_rhigh,ss_cold_rlow,ff_cold_rhigh
-CROSSING_BENCHES := loop cmloop icmr psrr thd supply function startup noise settle offset bias outstage
+CROSSING_BENCHES := loop cmloop icmr psrr thd function startup noise settle offset ocm bias outstage
 crossings: tables layout
-	@set +e; \
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 \
-		--out build/crossings; extracted=$$?; \
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 \
-		--schematic --out build/crossings_sch; schematic=$$?; \
+	@set +e; status=0; \
+	for view in extracted schematic; do \
+		flag=$$( [ $$view = schematic ] && echo --schematic ); \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 \
+			$$flag --out build/crossings_$$view || status=1; \
+		signoff sim benches/crossings.toml supply --corner $(CROSSINGS) $$flag \
+			--out build/crossings_supply_$$view >/dev/null; \
+	done; \
 	$(PYTHON) tools/crossings_table.py --output doc/crossings_tables.rst \
-		"extracted first stage=build/crossings/spec" "schematic=build/crossings_sch/spec" || exit 1; \
-	echo "signoff sim exit status: $$extracted extracted, $$schematic schematic"; \
-	exit $$(( extracted | schematic ))
+		"extracted=build/crossings_extracted/spec,build/crossings_supply_extracted/spec" \
+		"schematic=build/crossings_schematic/spec,build/crossings_supply_schematic/spec" || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

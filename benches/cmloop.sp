@@ -8,13 +8,13 @@ vocm vocm 0 dc 1.65
 vsar sar 0 {vsar}
 
 * BROKEN AMPLIFIER
-* The top cell again, with cmc split into the CMFB output (cmx) and the gates of the
-* steered folding sources (cmy).
+* The top cell again, with cmc split into the drain of the CMFB pair (cmx) and the cmc
+* diode of stage 1 with the gates of the steered folding sources (cmy).
 .subckt railfda_cmbreak VDD VSS INP INN OUTP OUTN VOCM MODE PD cmx cmy
-xbias VDD VSS PD MODE nb nbc pb pbc iabn iabp railfda_bias
-xstage1 VDD VSS INP INN nb nbc pb pbc cmy pgate_p ngate_p pgate_n ngate_n railfda_stage1
+xbias VDD VSS PD MODE nbs nbf pbs nbc pbc iabn iabp railfda_bias
+xstage1 VDD VSS INP INN nbs pbs nbc pbc cmy crep pgate_p ngate_p pgate_n ngate_n railfda_stage1
 xoutstage VDD VSS PD iabn iabp pgate_p ngate_p pgate_n ngate_n OUTP OUTN vhold railfda_outstage
-xcmfb VDD VSS PD OUTP OUTN VOCM nb pbc cmx railfda_cmfb
+xcmfb VDD VSS PD OUTP OUTN VOCM nbf nbc cmx crep railfda_cmfb
 xcomp VDD VSS MODE OUTP OUTN pgate_p ngate_p pgate_n ngate_n vhold railfda_comp
 .ends railfda_cmbreak
 
@@ -44,7 +44,7 @@ xrfps1 outns fbps 0 sky130_fd_pr__res_high_po w=1 l=5
 xrfps2 fbps inps 0 sky130_fd_pr__res_high_po w=1 l=5
 xrfns1 outps fbns 0 sky130_fd_pr__res_high_po w=1 l=5
 xrfns2 fbns inns 0 sky130_fd_pr__res_high_po w=1 l=5
-.include ../ip/railfda.sp
+.include cells.inc
 xstep vdd 0 inps inns outps outns vocms mode pd railfda
 xloadsp outps sar platesp sar_sample
 xloadsn outns sar platesn sar_sample

@@ -25,7 +25,7 @@ efn shn ic outp outn 0.5
 lfp shp inp 1g
 lfn shn inn 1g
 
-.include ../ip/railfda.sp
+.include cells.inc
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 

@@ -31,15 +31,13 @@ xtian vdd 0 inpt innt outpt outnt vocm mode pd railfda
 xloadtp outpt sar platetp sar_sample
 xloadtn outnt sar platetn sar_sample
 
-* Signoff swaps in the cells that a configuration lists and keeps these copies of the
-* others, so a configuration that lists only the drawn first stage still has every block.
-.include ../ip/railfda.sp
-.include ../ip/railfda_bias.sp
-.include ../ip/railfda_outstage.sp
-.include ../ip/railfda_cmfb.sp
-.include ../ip/railfda_comp.sp
+.include cells.inc
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
+
+* The operating point starts the CMFB's integrator near where it settles, or Newton
+* iterations from 0 V fail at ss_cold in fast mode.
+.nodeset v(xdut.xcmfb.cmi)={vdd-1.4} v(xtian.xcmfb.cmi)={vdd-1.4}
 
 .control
 set num_threads=1

@@ -29,7 +29,8 @@ SETTLE_GAIN = 2.0
 TRACK_STEP = 2.0
 TRACK_FAST = 100e-9
 TRACK_LOW_POWER = 1e-6
-OPERATING = ["outp", "outn", "pgate_p", "ngate_p", "pgate_n", "ngate_n", "vhold", "cmc"]
+COMP_PORTS = ["outp", "outn", "pgate_p", "ngate_p", "pgate_n", "ngate_n", "vhold"]
+OPERATING = [*COMP_PORTS, "cmc", "crep"]
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|^\s*\S*error:|simulation\(s\) aborted|timestep too small|"
@@ -271,8 +272,8 @@ def comp_deck(operating):
     for mode, levels in operating.items():
         lines += [f"vmode_{mode} mode_{mode} 0 {mode_level(mode)}",
                   f"voutp_{mode} outp_{mode} 0 dc {levels['outp']:.9g} ac 1"]
-        lines += [f"v{name}_{mode} {name}_{mode} 0 {levels[name]:.9g}" for name in OPERATING[1:-1]]
-        ports = " ".join(f"{name}_{mode}" for name in OPERATING[:-1])
+        lines += [f"v{name}_{mode} {name}_{mode} 0 {levels[name]:.9g}" for name in COMP_PORTS[1:]]
+        ports = " ".join(f"{name}_{mode}" for name in COMP_PORTS)
         lines.append(f"xcomp_{mode} vdd 0 mode_{mode} {ports} railfda_comp")
     measures = [f"let cc_{mode} = imag(i(vpgate_p_{mode}) + i(vngate_p_{mode}))/(2*pi*real(frequency))"
                 for mode in operating]
@@ -312,7 +313,7 @@ def stage1_copy():
 
 
 def noise_deck(levels):
-    """The bias cell, fast, drives a copy of the first stage whose cmc and outputs are held."""
+    """The bias cell, fast, drives a copy of the first stage whose CMFB diodes and outputs are held."""
     device = "@m.xcopy.{}.msky130_fd_pr__{}[{}]"
     pair = [device.format(f"xmip{k}", "nfet_05v0_nvt", "gm") for k in range(1, 5)]
     fold = [device.format(name, "pfet_g5v0d10v5", "gm") for name in ("xmfixp", "xmstp")]
@@ -326,15 +327,17 @@ vdd vdd 0 {{vdd}}
 vmode mode 0 {{vdd}}
 vpd pd 0 0
 vcm cm 0 1.65
-xbias vdd 0 pd mode nb nbc pb pbc iabn iabp railfda_bias
+xbias vdd 0 pd mode nbs nbf pbs nbc pbc iabn iabp railfda_bias
 viabn iabn 0 1.0
 viabp iabp 0 2.0
+vnbf nbf 0 0.9
 vcmc cmc 0 {levels['cmc']:.9g}
+vcrep crep 0 {levels['crep']:.9g}
 vpgp pgp 0 {levels['pgate_p']:.9g}
 vngp ngp 0 {levels['ngate_p']:.9g}
 vpgn pgn 0 {levels['pgate_n']:.9g}
 vngn ngn 0 {levels['ngate_n']:.9g}
-xcopy vdd 0 cm cm nb nbc pb pbc cmc pgp ngp pgn ngn stage1_copy
+xcopy vdd 0 cm cm nbs pbs nbc pbc cmc crep pgp ngp pgn ngn stage1_copy
 .control
 set num_threads=1
 save {' '.join([*pair, *fold, sink, tail])}

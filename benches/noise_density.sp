@@ -18,7 +18,7 @@ cgn gn inn 1
 lfp outn inp 1g
 lfn outp inn 1g
 
-.include ../ip/railfda.sp
+.include cells.inc
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 

@@ -8,7 +8,7 @@ vocm vocm 0 1.65
 vsar sar 0 {vsar}
 
 * UNITY-GAIN LOOP
-.include ../ip/railfda.sp
+.include cells.inc
 xdut vdd 0 outn outp outp outn vocm mode pd railfda
 .include sar_load.inc
 

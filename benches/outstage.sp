@@ -40,7 +40,7 @@ xrln3 ln2 cm 0 sky130_fd_pr__res_high_po w=1 l=5
 vexp exp 0 sin(0 1 1meg 0 0 0)
 vexpp expp 0 sin(0 0.5 1meg 0 0 0)
 
-.include ../ip/railfda.sp
+.include cells.inc
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 

@@ -15,7 +15,7 @@ rsp sp refp 50
 rsn sn refn 50
 
 .include gain_two.inc
-.include ../ip/railfda.sp
+.include cells.inc
 xdut vdd vss inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 

@@ -1,35 +1,67 @@
-.subckt railfda_cmfb VDD VSS PD OUTP OUTN VOCM nb pbc cmc
+.subckt railfda_cmfb VDD VSS PD OUTP OUTN VOCM nb nbc cmc crep
+
+* Junction areas are those of the drawing, whose 0.29 um stripes are shared between fingers.
 
 * SENSE NETWORK
 * 50 kohm per side loads the output stage by well under 1 dB. The bypass puts a
-* zero at 16 MHz, so the sensed common mode stays flat through the loop crossover.
-XRsp OUTP cms VSS sky130_fd_pr__res_high_po w=0.69 l=100
-XRsn OUTN cms VSS sky130_fd_pr__res_high_po w=0.69 l=100
-XCsp OUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCsn OUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* zero near 8 MHz and swamps the gates on cms, so the sensed common mode stays flat
+* through the loop crossover.
+* Each side is four equal units in series, interleaved with the other side's in one array.
+XRsp1 OUTP rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsp4 rp3 cms VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsn1 OUTN rn1 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsn2 rn1 rn2 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsn3 rn2 rn3 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+XRsn4 rn3 cms VSS sky130_fd_pr__res_high_po w=0.69 l=25
+* Top plate on cms: the bottom plate's capacitance to the substrate then loads the
+* outputs, which the output stage drives, and not the sense node.
+XCsp cms OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCsn cms OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ERROR PAIR
-* A rise of the sensed common mode draws more current from the cmc diode, which
-* turns the steered folding sources up and pulls both outputs down.
-XMcs cmc cms ctail VSS sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16   $ sense side, native so ctail sits near 1.0 V and the tail keeps its Vds at every corner; low gm/ID so the loop crosses near 20 MHz fast and keeps 60 degrees in low power; 121 uA, gm/ID 4.8 at L 1u, table tt
-XMcr crep VOCM ctail VSS sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16   $ as XMcs
-XMct ctail nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=289 l=1 nf=20 ad=83.81 as=83.81 pd=11.6 ps=40.5   $ tail, twice the cmc diode current at balance; its Vds sits near that of the stage 1 tail, so the two drift alike, and 3.7 % under 300 um centres the output common mode over the corners; 242 uA, gm/ID 13.4 at L 1u, table tt
+* A rise of the sensed common mode draws more current from the cmc diode in stage 1,
+* which turns the steered folding sources up and pulls both outputs down. The drains
+* leave the cell as currents.
+XMcs cmc cms ctail VSS sky130_fd_pr__nfet_05v0_nvt w=24 l=2 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58   $ sense side, native so ctail leaves the tail cascode its room; low gm/ID so the loop crosses near 20 MHz fast; 140 uA, gm/ID 5.0 at L 2u, table tt
+XMcr crep VOCM ctail VSS sky130_fd_pr__nfet_05v0_nvt w=24 l=2 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58   $ as XMcs
 
-* LOADS
-* Cascoded diodes on the folding cascode line, so the cmc diode works at the Vsd of the
-* steered folding sources it drives and their ratio holds to the drawn widths.
-XMdc dcm cmc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.8 nf=8 ad=27.84 as=27.84 pd=4.64 ps=52.64   $ cmc diode, 1/2.75 of a steered source, same fingers; 121 uA, gm/ID 8.7 at L 0.8u, table tt
-XMkc cmc pbc dcm VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=1 nf=8 ad=32.48 as=32.48 pd=4.64 ps=60.64   $ cascode of the diode, at the Vsd of the folding cascodes; 121 uA, gm/ID 8.7 at L 1u, table tt
-XMdr drp crep VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.8 nf=8 ad=27.84 as=27.84 pd=4.64 ps=52.64   $ as XMdc
-XMkr crep pbc drp VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=1 nf=8 ad=32.48 as=32.48 pd=4.64 ps=60.64   $ as XMkc
+* TAIL
+* Cascoded on the sink cascode line, as its diode is, so the two work at the same Vds
+* whatever the common mode of the pair.
+XMct ctx nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=364 l=1 nf=14 ad=52.78 as=56.55 pd=368.1 ps=394.4   $ seven times the nb diode, twice the cmc diode current at balance plus what XMpj pushes into it; 280 uA, gm/ID 13.4 at L 1u, table tt
+XMck ctail nbc ctx VSS sky130_fd_pr__nfet_g5v0d10v5 w=364 l=1 nf=14 ad=60.32 as=60.32 pd=420.6 ps=420.6   $ tail cascode, at the density of the sink cascodes; 280 uA, gm/ID 13.4 at L 1u, table tt
+
+* SLOW PATH
+* A second pair integrates the same error on XCi and sets XMpj, which pushes about 20 uA
+* into the cmc diode. Its DC gain, 20 to 40 dB above that of the error pair over the corners, divides
+* the ratio errors of the mirrors that set the output common mode, and its crossover, near
+* 1 MHz against the loop's 20 MHz, costs little phase margin. XMpj is twice the load, so
+* the integrator settles with cmi near cmd, and its range follows the bias current.
+XMis cmd cms itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58   $ sense side; moderate inversion, whose Vgs leaves XMir its Vds when VOCM is 1.8 V on a 3.0 V supply, and 96 um2 for its offset, which the output common mode takes whole; 10 uA
+XMir cmi VOCM itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ as XMis
+XMpl cmd cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror load, long and in strong inversion, so its gm is a fifth of the pair's and its mismatch reaches the input divided by five; 10 uA
+XMpm cmi cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ as XMpl
+XMpj cmc cmi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16   $ twice the load, 20 uA at cmi equal to cmd, so it can take back as much as it adds
+* Native clamps keep cmi within a few hundred mV of cmd, so that a large excursion at
+* start-up or power-down release cannot wind the integrator up to a rail, from which the
+* small error that the fast path leaves would take microseconds to bring it back.
+XMkh cmi cmi cmd VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29   $ conducts once cmi rises a native threshold above cmd
+XMkl cmd cmd cmi VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58   $ conducts once cmi falls a native threshold below cmd
+XMit itail nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=26 l=1 nf=1 ad=7.54 as=3.77 pd=52.58 ps=26.29   $ one finger of the tail's island, half an nb diode, with no cascode because itail sits near 0.5 V at VOCM 1.5 V; 20 uA, gm/ID 13.4 at L 1u, table tt
+* Bottom plate on VDD, where its capacitance to the substrate costs nothing, and the
+* integrator holds XMpj's gate-source voltage against supply ripple.
+XCi cmi VDD sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+
+* NB DIODE
+XMnd nstack nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=1 nf=2 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ fed with a current from the bias, two tail fingers; 40 uA, gm/ID 13.4 at L 1u, table tt
+XMnk nb nbc nstack VSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=1 nf=2 ad=7.54 as=15.08 pd=52.58 ps=105.2   $ cascode of the diode; 40 uA, gm/ID 13.4 at L 1u, table tt
 
 * POWER DOWN
-XMpdi pdb PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ minimum size inverter
-XMpdj pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58   $ minimum size inverter
-XMpuc cmc pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58   $ turns the steered sources off in power-down
-
-* WIRE LOADS, ESTIMATED
-Cwcms cms VSS 10f
-Cwctail ctail VSS 10f
+XMpdi pdb PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29   $ minimum size inverter
+XMpdj pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size inverter
+XMpdc cmi pdb cmd VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ties the integrator to the load's diode in power-down, so XMpj carries no current then and starts at twice the load's on release
+XMpuc cmc pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29   $ turns the steered sources off in power-down
 
 .ends railfda_cmfb

@@ -3,9 +3,9 @@
 * OUTPUT DEVICES
 * 0.73 mA per side at rest, gm/ID near 8 each, so gm2 is about 12 mS per side. L 0.8u
 * keeps the output stage gain near 38 dB without the gate load of L 1u.
-XMop OUTP pgate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=390 l=0.8 nf=26 ad=113.1 as=113.1 pd=15.08 ps=45.08   $ output pfet, gm2 near 12 mS per side; 726 uA, gm/ID 7.8 at L 0.8u, table tt
+XMop OUTP pgate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.8 nf=32 ad=111.36 as=111.36 pd=18.56 ps=42.56   $ output pfet, gm2 near 12 mS per side, 12 um fingers so that its replica is two of them; 726 uA, gm/ID 7.8 at L 0.8u, table tt
 XMon OUTP ngate_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.8 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.28   $ output nfet, gm2 near 12 mS per side; 726 uA, gm/ID 8.3 at L 0.8u, table tt
-XMnp OUTN pgate_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=390 l=0.8 nf=26 ad=113.1 as=113.1 pd=15.08 ps=45.08   $ as XMop
+XMnp OUTN pgate_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.8 nf=32 ad=111.36 as=111.36 pd=18.56 ps=42.56   $ as XMop
 XMnn OUTN ngate_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.8 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.28   $ as XMon
 
 * FLOATING CLASS-AB CONTROL
@@ -17,17 +17,19 @@ XMfnn pgate_n iabn ngate_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.8 nf=6 ad=1
 XMfpn ngate_n iabp pgate_n pgate_n sky130_fd_pr__pfet_g5v0d10v5 w=144 l=0.8 nf=12 ad=41.76 as=41.76 pd=6.96 ps=30.96   $ as XMfpp
 
 * NMOS BIAS STACK
-* Replicas of the output nfet (1/16) and of the floating nfet (1/3) at 50 uA.
-XMrn2 iabn iabn stackn VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.8 nf=2 ad=5.22 as=5.22 pd=1.16 ps=19.16   $ replica of the floating nfet, a third; 50 uA, gm/ID 10.9 at L 0.8u, table tt
-XMrn1 stackn stackn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16   $ replica of the output nfet, a sixteenth; 50 uA, gm/ID 7.7 at L 0.8u, table tt
+* Replicas of the output nfet (1/16) and of the floating nfet (1/3) at 50 uA, each made
+* of whole fingers of the device it copies.
+XMrn2 iabn iabn stackn VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.8 nf=2 ad=5.22 as=5.22 pd=1.16 ps=19.16   $ replica of the floating nfet, two of its six fingers; 50 uA, gm/ID 10.9 at L 0.8u, table tt
+XMrn1 stackn stackn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58   $ replica of the output nfet, one of its 16 fingers; 50 uA, gm/ID 7.7 at L 0.8u, table tt
 Cbn iabn VSS 10f   $ wire load, estimated
 
 * PMOS BIAS STACK
-* Replicas of the output pfet (1/16) and of the floating pfet (1/3) at 50 uA.
+* Replicas of the output pfet (1/16) and of the floating pfet (1/3) at 50 uA, each made
+* of whole fingers of the device it copies.
 * Its middle node sits at the DC level of pgate, which vhold gives to the
 * compensation block.
-XMrp1 vhold vhold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24.4 l=0.8 nf=2 ad=7.076 as=7.076 pd=1.16 ps=25.56   $ replica of the output pfet, a sixteenth; 50 uA, gm/ID 7.3 at L 0.8u, table tt
-XMrp2 iabp iabp vhold vhold sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.8 nf=4 ad=13.92 as=13.92 pd=2.32 ps=26.32   $ replica of the floating pfet, a third; 50 uA, gm/ID 10.1 at L 0.8u, table tt
+XMrp1 vhold vhold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.8 nf=2 ad=6.96 as=6.96 pd=1.16 ps=25.16   $ replica of the output pfet, two of its 32 fingers; 50 uA, gm/ID 7.3 at L 0.8u, table tt
+XMrp2 iabp iabp vhold vhold sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.8 nf=4 ad=13.92 as=13.92 pd=2.32 ps=26.32   $ replica of the floating pfet, four of its twelve fingers; 50 uA, gm/ID 10.1 at L 0.8u, table tt
 Cbp iabp VSS 10f   $ wire load, estimated
 
 * POWER DOWN
