@@ -48,6 +48,7 @@ STRAP = 0.80
 STRAP_GAP = 0.40
 STRAP_MARGIN = 0.30
 TRUNK = 0.80
+DUMMIES = 2           # dummy fingers at each end of a mirror's island
 
 Device = namedtuple("Device", "name model nets w l nf")
 Finger = namedtuple("Finger", "device index w l sa sb x y")
@@ -139,10 +140,46 @@ def single(device):
     return group
 
 
-def dummies(group):
-    """The island with a dummy finger at each end, its gate and both stripes on the outer net,
-    so that the end fingers of the mirror see the same diffusion on both sides."""
-    return [group[0], Gate(group[0]), *group, Gate(group[-1]), group[-1]]
+def dummies(group, count=DUMMIES):
+    """The island with dummy fingers at each end, their gates and stripes on the outer net, so
+    that the end fingers of a mirror sit far enough from the island's ends."""
+    return [group[0], Gate(group[0])] * count + group + [Gate(group[-1]), group[-1]] * count
+
+
+def spread(order, others):
+    """The units of others spread evenly among those of order, at slots mirrored about the middle."""
+    total = len(order) + len(others)
+    slots = {int((index + 0.5) * total / len(others)): name for index, name in enumerate(others)} if others else {}
+    rest = iter(order)
+    return [slots[slot] if slot in slots else next(rest) for slot in range(total)]
+
+
+def stress(order, length, names=None):
+    """Mean BSIM4 length-of-diffusion term, 1/(sa + l/2) + 1/(sb + l/2), of each device's fingers,
+    for two-finger units in one island with the dummies of dummies() at each end."""
+    pitch = length + SD
+    gates = 2 * len(order) + 2 * DUMMIES
+    island = gates * length + (gates + 1) * SD
+    terms = {}
+    for index, name in enumerate(order):
+        for finger in (2 * index + DUMMIES, 2 * index + DUMMIES + 1):
+            sa = SD + finger * pitch
+            sb = island - sa - length
+            terms.setdefault(name, []).append(1 / (sa + length / 2) + 1 / (sb + length / 2))
+    return {name: sum(values) / len(values) for name, values in terms.items() if names is None or name in names}
+
+
+def balance(order, left, right, length, names):
+    """Insert the units of left, and of right at the mirrored slot, where the devices of names
+    see the least spread of island stress between them, so that stress moves no mirror ratio."""
+    def placed(slot):
+        return order[:slot] + left + order[slot:len(order) - slot] + right + order[len(order) - slot:]
+
+    def spread_of(slot):
+        terms = stress(placed(slot), length, names).values()
+        return max(terms) - min(terms)
+
+    return placed(min(range(len(order) // 2 + 1), key=spread_of))
 
 
 def finger_size(devices, *names):
@@ -159,12 +196,14 @@ def span(groups, length, gap=ISLAND_GAP):
 
 # DRAWING
 class Layout:
-    def __init__(self, cell):
+    def __init__(self, cell, devices=None):
         self.name = cell
+        self.nets = {name: device.nets for name, device in (devices or {}).items()}
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(cell)
         self.labels = set()
         self.fingers = []
+        self.junctions = {}     # device: [ad, as, pd, ps]
 
     def box(self, layer, x0, y0, x1, y1):
         (x0, x1), (y0, y1) = sorted((snap(x0), snap(x1))), sorted((snap(y0), snap(y1)))
@@ -237,6 +276,10 @@ class Layout:
                 for x in (-half, half - TAP_WIDTH):
                     self.tap(kind, x, below + TAP_WIDTH, x + TAP_WIDTH, above)
 
+    def junction_lines(self):
+        return [f"{name} ad={ad:.4g} as={area:.4g} pd={pd:.4g} ps={ps:.4g}"
+                for name, (ad, area, pd, ps) in sorted(self.junctions.items())]
+
     def write(self, output):
         output.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(output)
@@ -262,6 +305,7 @@ class Row:
         self.stripes, self.gates, self.buses = [], [], {}
         counts = {}
         for group in groups:
+            self.share(group)
             width = span([group], self.length)
             layout.box(DIFF, left, self.y0, left + width, self.y1)
             for index, net in enumerate(group):
@@ -282,6 +326,20 @@ class Row:
         for x, _ in self.stripes:
             layout.stripe(x, self.y0, self.y1)
 
+    def share(self, group):
+        """Add each stripe of the island to the junctions of the devices beside it; a stripe
+        between two devices' gates is split between them, and a dummy takes no share."""
+        owners = [getattr(gate, "device", None) for gate in group[1::2]]
+        for index, net in enumerate(group[::2]):
+            beside = [owner for owner in owners[max(index - 1, 0):index + 1] if owner]
+            for owner in beside:
+                if owner not in self.layout.nets:
+                    continue
+                drain = self.layout.nets[owner][0] == net
+                totals = self.layout.junctions.setdefault(owner, [0.0, 0.0, 0.0, 0.0])
+                totals[0 if drain else 1] += SD * self.finger / len(beside)
+                totals[2 if drain else 3] += (2 * self.finger + 2 * SD) / len(beside)
+
     def edge(self, side):
         return self.y1 if side > 0 else self.y0
 
@@ -294,11 +352,11 @@ class Row:
 
     def gates_to(self, side, levels):
         """Poly on every gate; gates on a net of levels get a contact and a met1 bus on that side.
-        A dummy gate is tied in li to the outer stripe beside it."""
+        A dummy gate is tied in li to the stripe beside it on the side away from the devices."""
         def near(points, x):
             return any(abs(point - x) < 0.01 for point in points)
 
-        gate_xs = [gx for gx, _ in self.gates]
+        real = [gx for gx, net in self.gates if getattr(net, "device", True) is not None]
         for x, net in self.gates:
             bottom, top = self.y0 - POLY_END, self.y1 + POLY_END
             if net in levels and getattr(net, "device", True) is not None:
@@ -314,7 +372,7 @@ class Row:
                 bottom, top = min(bottom, y - 0.165), max(top, y + 0.165)
                 pitch = (self.length + SD) / 2
                 stripe = next(sx for sx, name in self.stripes
-                              if name == net and near([x - pitch, x + pitch], sx) and not near(gate_xs, 2 * sx - x))
+                              if name == net and near([x - pitch, x + pitch], sx) and not near(real, 2 * sx - x))
                 self.layout.box(LI, min(x, stripe) - 0.115, self.edge(side), max(x, stripe) + 0.115,
                                 y + side * 0.165)
             self.layout.box(POLY, x - self.length / 2, bottom, x + self.length / 2, top)
@@ -362,7 +420,129 @@ def main(cell, build, description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("output", nargs="?", default=ROOT / "build" / "layout" / f"{cell}.gds", type=Path)
     parser.add_argument("--schematic", default=ROOT / "ip" / f"{cell}.sp", type=Path)
+    parser.add_argument("--junctions", action="store_true", help="print each device's drawn ad, as, pd and ps")
     arguments = parser.parse_args()
     layout, (width, height) = build(arguments.schematic)
     table = layout.write(arguments.output)
     print(f"{arguments.output}: {width:.2f} x {height:.2f} um, {len(layout.fingers)} fingers in {table.name}")
+    if arguments.junctions:
+        print("\n".join(layout.junction_lines()))
+
+
+# PASSIVES
+MET4 = (71, 20)
+VIA3 = (70, 44)
+CAPM = (89, 44)
+RPM = (86, 20)
+POLY_RES = (66, 13)
+TEXT[MET4] = (71, 5)
+
+RES_CONTACT = 2.00    # the licon of a poly resistor end is 0.19 by 2.0
+RES_HEAD = 2.08       # poly beyond the body at each end
+RES_SPACE = 0.48      # between neighbouring strips
+RES_PSDM = 0.11
+RES_NPC = 0.095
+RES_RPM = 0.20        # rpm beyond the poly, at least 1.27 wide
+MIM_PLATE = 0.20      # met3 bottom plate beyond capm
+MIM_VIA = 0.30        # capm edge to the nearest via3
+MIM_TOP = 0.10        # capm edge to the met4 top plate
+
+
+def resistor(layout, x, y, w, l, count=1, space=RES_SPACE):
+    """count straight res_high_po strips, w wide with bodies l long, side by side under one implant,
+    the group centred on (x, y) and the bodies running up. Returns the centres of each strip's
+    (bottom, top) contacts, where a met1 wire can join its end."""
+    pitch = w + space
+    ends = []
+    for index in range(count):
+        centre = snap(x + (index - (count - 1) / 2) * pitch)
+        low, high = y - l / 2, y + l / 2
+        layout.box(POLY, centre - w / 2, low - RES_HEAD, centre + w / 2, high + RES_HEAD)
+        layout.box(POLY_RES, centre - w / 2, low, centre + w / 2, high)
+        contacts = []
+        for sign, edge in ((-1, low), (1, high)):
+            far = edge + sign * RES_CONTACT
+            layout.box(LICON, centre - 0.095, edge, centre + 0.095, far)
+            layout.box(LI, centre - w / 2, edge - sign * 0.08, centre + w / 2, edge + sign * RES_HEAD)
+            layout.cuts(MCON, centre - w / 2 + 0.08, min(edge, far), centre + w / 2 - 0.08, max(edge, far))
+            layout.box(MET1, centre - w / 2 + 0.05, edge - sign * 0.055, centre + w / 2 - 0.05, far + sign * 0.055)
+            contacts.append((centre, snap(edge + sign * RES_CONTACT / 2)))
+        ends.append(tuple(contacts))
+    left, right = ends[0][0][0] - w / 2, ends[-1][0][0] + w / 2
+    bottom, top = y - l / 2 - RES_HEAD, y + l / 2 + RES_HEAD
+    layout.box(PSDM, left - RES_PSDM, bottom - RES_PSDM, right + RES_PSDM, top + RES_PSDM)
+    layout.box(NPC, left - RES_NPC, bottom - RES_NPC, right + RES_NPC, top + RES_NPC)
+    side = max(RES_RPM, (1.27 - w) / 2)
+    layout.box(RPM, left - side, bottom - RES_RPM, right + side, top + RES_RPM)
+    return ends
+
+
+def mim(layout, x, y, w, l):
+    """A cap_mim_m3_1 of w by l centred on (x, y). Returns the boxes of its met3 bottom plate
+    and met4 top plate; keep other met3 1.34 um from the capm, which is the plate less 0.2."""
+    x0, y0, x1, y1 = x - w / 2, y - l / 2, x + w / 2, y + l / 2
+    layout.box(CAPM, x0, y0, x1, y1)
+    bottom = tuple(snap(value) for value in (x0 - MIM_PLATE, y0 - MIM_PLATE, x1 + MIM_PLATE, y1 + MIM_PLATE))
+    top = tuple(snap(value) for value in (x0 + MIM_TOP, y0 + MIM_TOP, x1 - MIM_TOP, y1 - MIM_TOP))
+    layout.box(MET3, *bottom)
+    columns = int((w - 2 * MIM_VIA - 0.2) / 0.4 + 1e-6) + 1
+    rows = int((l - 2 * MIM_VIA - 0.2) / 0.4 + 1e-6) + 1
+    for column in range(columns):
+        for row in range(rows):
+            layout.square(VIA3, x + (column - (columns - 1) / 2) * 0.4, y + (row - (rows - 1) / 2) * 0.4, 0.2)
+    layout.box(MET4, *top)
+    return bottom, top
+
+
+# ODD FINGER COUNTS AND SIDE BLOCKS
+def flanked(order, devices, first=None, last=None):
+    """One island of the two-finger units of order, sources outside, between a single finger of
+    first at the left end and one of last at the right end, each with its drain outward. This is
+    how a device of odd finger count joins an island without a dummy between two nets."""
+    group = []
+    if first:
+        drain, gate, source, _ = devices[first].nets
+        group = [drain, Gate(gate, first), source]
+    for name in order:
+        drain, gate, source, _ = devices[name].nets
+        if group and group[-1] != source:
+            raise SystemExit(f"{name} does not share its source with the finger before it")
+        group += ([] if group else [source]) + [Gate(gate, name), drain, Gate(gate, name), source]
+    if last:
+        drain, gate, source, _ = devices[last].nets
+        if group and group[-1] != source:
+            raise SystemExit(f"{last} does not share its source with the finger before it")
+        group += ([] if group else [source]) + [Gate(gate, last), drain]
+    return group
+
+
+def island_stress(group, length, names=None):
+    """Mean 1/(sa + l/2) + 1/(sb + l/2) of each device's fingers in one drawn island, dummies included."""
+    gates = len(group) // 2
+    island = gates * length + (gates + 1) * SD
+    terms = {}
+    for index, gate in enumerate(group[1::2]):
+        owner = getattr(gate, "device", None)
+        if owner and (names is None or owner in names):
+            sa = SD + index * (length + SD)
+            sb = island - sa - length
+            terms.setdefault(owner, []).append(1 / (sa + length / 2) + 1 / (sb + length / 2))
+    return {name: sum(values) / len(values) for name, values in terms.items()}
+
+
+def frame(layout, kind, taps, x0, x1, left=True, right=True):
+    """Tap stripes from x0 to x1 at each y of taps (their bottoms), joined at the sides asked for.
+    A block beside the rings of Layout.rings() shares their side and leaves its own off."""
+    for y in taps:
+        layout.tap(kind, x0, y, x1, y + TAP_WIDTH)
+    for below, above in zip(taps, taps[1:]):
+        for x, wanted in ((x0, left), (x1 - TAP_WIDTH, right)):
+            if wanted:
+                layout.tap(kind, x, below + TAP_WIDTH, x + TAP_WIDTH, above)
+
+
+def dummies_at(group, left, right):
+    """The island with left dummy fingers at its left end and right at its right end, on the
+    outer nets as dummies() draws them. A reference that cannot sit at its mirror's mean
+    stress with the same count at each end is matched this way."""
+    return [group[0], Gate(group[0])] * left + group + [Gate(group[-1]), group[-1]] * right
