@@ -88,3 +88,37 @@ Bench traps in ngspice
 - The sign-off's ngspice start-up file sets ``ngbehavior=hsa`` for the kit. A scratch deck run without it read the output common mode 11 mV lower at tt than the sign-off's run of the same netlist. Scratch runs now use the sign-off's start-up file.
 - The extracted first stage names its devices by finger (``X0`` to ``X223``), so a bench cannot read a cascode current by the schematic name. The function and settle benches read it from an unloaded copy of the cascode whose terminals follow the drawn device's nets.
 - The model bench's open-loop slew transient in low power stopped with "Timestep too small" at its end time when its largest step equalled its print step. The two are now set apart.
+
+Output common mode over input common mode
+-----------------------------------------
+
+A bench of the settled output common mode (``ocm``) with the sources setting the amplifier's input common mode to 0.6, 1.65 and 2.6 V read -18.0 to +4.0 mV at tt in fast mode and -23.8 to +19.0 mV at ss_hot_rlow, on the design with the extracted first stage. The stage 1 tail follows its Vds, which follows the input common mode: at tt it carried 406, 433 and 443 uA at 0.31, 1.21 and 2.04 V. Half of that change reaches the folding nodes, and the CMFB has to absorb it. The CMFB tail, at 1.0 V of Vds against the 0.25 V of the nb diode it mirrored, added a spread over the corners.
+
+1. A tail of L 2 um (1000 um wide) cut the spread to 8 mV at tt and 19 mV at ss_hot_rlow. Most of the change sits at the knee below 0.4 V of Vds, where no length helps.
+2. A tenth of the input pair and of the tail, at the same densities, now draws its current from the pb diode, whose cascode holds its drain at the level of the folding nodes. The fixed folding sources, five times the pb diode, carry half the tail current plus 20 uA whatever the input common mode does, and the steered sources need the sink current less 20 uA. The CMFB tail and its local nb diode both sit under cascodes on nbc, at the same Vds. A reviewer's run of this netlist read at most 2.18 mV without mismatch over the five corners, the four crossings and both modes.
+
+Output common mode under mismatch
+---------------------------------
+
+With the replica, the reviewer of the change found 13.5 mV of sigma over 30 seeds at tt in fast mode (worst 34.6 mV), against 9.4 mV before the change. Every local reference of about 50 um2 adds about 1.5 % of current sigma, and 1 % of ratio error in a path of 240 uA moves the output common mode by about 4 mV, because the error pair's DC transconductance, about 0.3 mS, is held low for the common-mode loop's phase margin. A larger pair area acts on the pair's own offset only.
+
+The fix is a slow path in the CMFB: a second pair integrates the same error and sets a current into the cmc diode, so the ratio errors are divided by its DC gain while the fast pair still sets the crossover. Three versions were simulated:
+
+1. An nfet driven by the integrator, pulling 10 uA from cmc. The reviewer found four faults: its current is set by a voltage and does not follow the bias, so at ss, 125 C, 3.0 V, res low the common mode ended 13.4 mV off; the integrator output could not fall below its input common mode, so 9 of 30 seeds failed in low power; power-down drew 226 uA through the native slow pair into the clamped integrator; and the drain-voltage difference of the slow pair left up to 5 mV of built-in offset.
+2. A pfet mirror of a degenerated load pushing 20 uA into cmc, with a native slow pair. Without mismatch the error was at most 0.91 mV and the sigma 1.84 mV, but on a 3.0 V supply with VOCM at 1.8 V the native slow pair's reference device sat at the edge of triode at ss_hot (gds 10 uS), and the integrator, starting a supply ramp at VDD, wound up and took up to 6.8 us to come back (start-up row, ss_cold, low power).
+3. The design now: a g5v0d10v5 slow pair in moderate inversion, whose Vgs leaves room under its drains, a long pfet load in strong inversion, an injection pfet twice the load, native clamps that keep the integrator within a few hundred mV of the load's diode, and the integrator tied to that diode in power-down. The sigma is 1.06 mV over 30 seeds (worst 2.54 mV), start-up takes at most 5.2 us, and power-down draws 0.2 nA at tt (all on the schematic). With the integrator capacitor to VSS in place of VDD, the worst-seed PSRR from VDD fell from 68 to 52 dB, so the capacitor stays on VDD.
+
+Loop bench operating point at ss_cold
+-------------------------------------
+
+With the slow path, the loop bench's operating point failed at ss_cold in fast mode: dynamic and true gmin stepping and source stepping all failed from 0 V on the integrator. The bench now gives the integrator node a nodeset 1.4 V below VDD, where it settles, and every corner converges. KLU also converged.
+
+Stress in the redrawn first stage
+---------------------------------
+
+The first redraw put each local diode in the middle of its mirror's island, with one dummy finger at each end. The stress bench read -2.1 % for the tail against the nb diode (the tail sat at the island's ends), +2.2 % for the fixed sources against the pb diode and +2.8 % for the steered sources against the cmc diode at tt, against 0.5 %. The end fingers of a long island see far more stress than its middle. The layout module now spreads each mirror's units along its island and places the reference where the mean length-of-diffusion term of its fingers equals that of its mirrors, and every mirror island has two dummy fingers at each end. The worst pair is now 0.28 % (steered sources, ff_cold).
+
+Bias cell twice the size of the first stage
+-------------------------------------------
+
+The first drawing of the bias put every 11 by 2 um leg finger in its own island of identical geometry, because the legs' sources are the drains of different mode switches and cannot share diffusion. In one row the cell came out 262 by 75 um, 19,556 um2. The legs now sit in two tiers of identical islands, with the reference in the upper tier and the nbs and nbf legs mirrored about it, and the cell is 132.7 by 94.8 um.
