@@ -58,25 +58,30 @@ plots: layout
 
 # Every bench of the specification's rows, with the bias and output-stage benches of the
 # project rows, once at the crossings of the specification's ranges, outside CI: with the
-# drawn blocks extracted, then all schematic. The sign-off takes no single sample, so the
-# mismatch rows get two seeded draws each. The supply current is stated at tt alone, so its
-# bench runs apart and its verdict is not used; the table script still fails when it gives
-# no figure. The tables of doc/crossings.rst are written from both runs even when a row
-# misses, and the target then fails.
+# drawn blocks extracted, then all schematic. The benches of the mismatch rows run apart
+# with two seeded draws each, as the sign-off takes no single sample; the others run without
+# mismatch, because the gain-of-two network's own draw moves their targets. The supply
+# current is stated at tt alone, so its bench runs apart and its verdict is not used; the
+# table script still fails when it gives no figure. The tables of doc/crossings.rst are
+# written from both views even when a row misses, and the target then fails.
 CROSSINGS := ff_hot_rlow,ff_hot_rhigh,ss_cold_rlow,ff_cold_rhigh
-CROSSING_BENCHES := loop cmloop icmr psrr thd function startup noise settle offset ocm bias outstage
+CROSSING_BENCHES := loop cmloop icmr function startup noise settle ocm bias outstage
+MISMATCH_BENCHES := psrr thd offset ocm gain
 crossings: tables layout
 	@set +e; status=0; \
 	for view in extracted schematic; do \
 		flag=$$( [ $$view = schematic ] && echo --schematic ); \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 			$$flag --out build/crossings_$$view || status=1; \
+		signoff sim benches/crossings.toml $(MISMATCH_BENCHES) --corner $(CROSSINGS) --samples 2 \
+			$$flag --out build/crossings_mismatch_$$view || status=1; \
 		signoff sim benches/crossings.toml supply --corner $(CROSSINGS) $$flag \
 			--out build/crossings_supply_$$view >/dev/null; \
 	done; \
 	$(PYTHON) tools/crossings_table.py --output doc/crossings_tables.rst \
-		"extracted=build/crossings_extracted/spec,build/crossings_supply_extracted/spec" \
-		"schematic=build/crossings_schematic/spec,build/crossings_supply_schematic/spec" || status=1; \
+		"extracted=build/crossings_extracted/spec,build/crossings_mismatch_extracted/spec,build/crossings_supply_extracted/spec" \
+		"schematic=build/crossings_schematic/spec,build/crossings_mismatch_schematic/spec,build/crossings_supply_schematic/spec" \
+		|| status=1; \
 	exit $$status
 
 clean:

@@ -21,38 +21,49 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 class Pair:
     cell: str
     reference: str
-    mirror: tuple   # devices that together make the mirror's output
-    current: float  # A through the reference, fast mode at tt
-    held: bool      # held to the stress row
+    mirror: tuple       # devices that together make the mirror's output
+    current: float      # A through the reference, fast mode at tt
+    held: bool          # held to the stress row
+    low: float = None   # A through the reference in low power, where MODE changes it
+    low_mirror: tuple = None    # the mirror's devices that stay on in low power
+
+    def modes(self):
+        """(mode, reference current, mirror devices) for each mode that the pair works in."""
+        fast = ("fast", self.current, self.mirror)
+        if self.low is None:
+            return [fast]
+        return [fast, ("low power", self.low, self.low_mirror or self.mirror)]
 
 
 # MIRROR PAIRS
 # Held: the pairs that set the output common mode and the signal path's currents. The
 # class-AB replicas of the output stage join them when that block is drawn.
+# Low power runs the MODE-switched pairs at a quarter of their current, and switches
+# off the fast parts of the bias legs.
 PAIRS = [
-    Pair("railfda_stage1", "XMnd", ("XMskp",), 40e-6, True),
-    Pair("railfda_stage1", "XMnd", ("XMskn",), 40e-6, True),
-    Pair("railfda_stage1", "XMnd", ("XMtail",), 40e-6, True),
-    Pair("railfda_stage1", "XMnd", ("XMrt",), 40e-6, True),
-    Pair("railfda_stage1", "XMpd", ("XMfixp",), 47e-6, True),
-    Pair("railfda_stage1", "XMpd", ("XMfixn",), 47e-6, True),
-    Pair("railfda_stage1", "XMdc", ("XMstp",), 120e-6, True),
-    Pair("railfda_stage1", "XMdc", ("XMstn",), 120e-6, True),
-    Pair("railfda_cmfb", "XMnd", ("XMct",), 40e-6, True),
-    Pair("railfda_cmfb", "XMnd", ("XMit",), 40e-6, False),
-    Pair("railfda_cmfb", "XMpl", ("XMpm",), 10e-6, False),
-    Pair("railfda_cmfb", "XMpl", ("XMpj",), 10e-6, False),
-    Pair("railfda_bias", "XMcp2", ("XMsm1", "XMsm2"), 10e-6, True),
-    Pair("railfda_bias", "XMcp2", ("XMfm1", "XMfm2"), 10e-6, True),
-    Pair("railfda_bias", "XMnd", ("XMps",), 40e-6, True),
+    Pair("railfda_stage1", "XMnd", ("XMskp",), 40e-6, True, 10e-6),
+    Pair("railfda_stage1", "XMnd", ("XMskn",), 40e-6, True, 10e-6),
+    Pair("railfda_stage1", "XMnd", ("XMtail",), 40e-6, True, 10e-6),
+    Pair("railfda_stage1", "XMnd", ("XMrt",), 40e-6, True, 10e-6),
+    Pair("railfda_stage1", "XMpd", ("XMfixp",), 47e-6, True, 11.75e-6),
+    Pair("railfda_stage1", "XMpd", ("XMfixn",), 47e-6, True, 11.75e-6),
+    Pair("railfda_stage1", "XMdc", ("XMstp",), 120e-6, True, 30e-6),
+    Pair("railfda_stage1", "XMdc", ("XMstn",), 120e-6, True, 30e-6),
+    Pair("railfda_cmfb", "XMnd", ("XMct",), 40e-6, True, 10e-6),
+    Pair("railfda_cmfb", "XMnd", ("XMit",), 40e-6, False, 10e-6),
+    Pair("railfda_cmfb", "XMpl", ("XMpm",), 10e-6, False, 2.5e-6),
+    Pair("railfda_cmfb", "XMpl", ("XMpj",), 10e-6, False, 2.5e-6),
+    Pair("railfda_bias", "XMcp2", ("XMsm1", "XMsm2"), 10e-6, True, 10e-6, ("XMsm1",)),
+    Pair("railfda_bias", "XMcp2", ("XMfm1", "XMfm2"), 10e-6, True, 10e-6, ("XMfm1",)),
+    Pair("railfda_bias", "XMnd", ("XMps",), 40e-6, True, 10e-6),
     Pair("railfda_bias", "XMcp2", ("XMcp1",), 10e-6, False),
-    Pair("railfda_bias", "XMcp2", ("XMnm1", "XMnm2"), 10e-6, False),
-    Pair("railfda_bias", "XMcp2", ("XMwm1", "XMwm2"), 10e-6, False),
+    Pair("railfda_bias", "XMcp2", ("XMnm1", "XMnm2"), 10e-6, False, 10e-6, ("XMnm1",)),
+    Pair("railfda_bias", "XMcp2", ("XMwm1", "XMwm2"), 10e-6, False, 10e-6, ("XMwm1",)),
     Pair("railfda_bias", "XMcp2", ("XMxm1",), 10e-6, False),
-    Pair("railfda_bias", "XMcp2", ("XMam1", "XMam2"), 10e-6, False),
-    Pair("railfda_bias", "XMcp2", ("XMbm1", "XMbm2"), 10e-6, False),
-    Pair("railfda_bias", "XMwd", ("XMyn",), 20e-6, False),
-    Pair("railfda_bias", "XMbd", ("XMbo",), 25e-6, False),
+    Pair("railfda_bias", "XMcp2", ("XMam1", "XMam2"), 10e-6, False, 10e-6, ("XMam1",)),
+    Pair("railfda_bias", "XMcp2", ("XMbm1", "XMbm2"), 10e-6, False, 10e-6, ("XMbm1",)),
+    Pair("railfda_bias", "XMwd", ("XMyn",), 20e-6, False, 5e-6),
+    Pair("railfda_bias", "XMbd", ("XMbo",), 25e-6, False, 6.25e-6),
 ]
 
 # SOOCH STACKS
@@ -123,7 +134,7 @@ def instance(label, nets, device, finger, stressed):
     return f"x{label} {' '.join(nets)} {device.model} w={w:g} l={l:g} nf=1{islands}"
 
 
-def pair_lines(index, pair, found, stressed):
+def pair_lines(index, pair, current, mirror, found, stressed):
     """The reference fingers as one diode fed with the pair's current, and the mirror fingers
     with their drains held at the diode's voltage, so that only the island distances differ."""
     reference, fingers = drawn(found, pair.cell, pair.reference)
@@ -131,16 +142,16 @@ def pair_lines(index, pair, found, stressed):
     pfet = "pfet" in reference.model
     rail = "vdd" if pfet else "0"
     gate = f"g{tag}"
-    lines = [f"iref{tag} {gate} 0 {pair.current:g}" if pfet else f"iref{tag} vdd {gate} {pair.current:g}"]
+    lines = [f"iref{tag} {gate} 0 {current:g}" if pfet else f"iref{tag} vdd {gate} {current:g}"]
     lines += [instance(f"r{tag}_{k}", (gate, gate, rail, rail), reference, finger, stressed)
               for k, finger in enumerate(fingers)]
     lines.append(f"e{tag} d{tag} 0 {gate} 0 1")
-    for name in pair.mirror:
-        device, mirror = drawn(found, pair.cell, name)
+    for name in mirror:
+        device, fingers_m = drawn(found, pair.cell, name)
         if device.model != reference.model:
             raise StressError(f"{pair.cell}: {name} is not the same device as {pair.reference}")
         lines += [instance(f"m{tag}_{name}_{k}", (f"d{tag}", gate, rail, rail), device, finger, stressed)
-                  for k, finger in enumerate(mirror)]
+                  for k, finger in enumerate(fingers_m)]
     return lines, f"e{tag}"
 
 
@@ -162,9 +173,9 @@ def deck(found, vdd):
              f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f"vdd vdd 0 {vdd:g}"]
     currents, thresholds = [], []
-    for index, pair in enumerate(PAIRS):
+    for index, (pair, mode, current, mirror) in enumerate(cases()):
         for stressed in (True, False):
-            body, source = pair_lines(index, pair, found, stressed)
+            body, source = pair_lines(index, pair, current, mirror, found, stressed)
             lines += body
             currents.append(source)
     devices = sorted({item for stack, cascodes in STACKS for item in [stack, *cascodes]})
@@ -180,6 +191,11 @@ def deck(found, vdd):
     lines += [f"print v{k}" for k in range(len(thresholds))]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), devices
+
+
+def cases():
+    """(pair, mode, reference current, mirror devices) for every pair in every mode it works in."""
+    return [(pair, *mode) for pair in PAIRS for mode in pair.modes()]
 
 
 def printed(text, names, source):
@@ -223,15 +239,15 @@ def main():
     if code != 0 or re.search(r"^\s*error\b|singular matrix|no such vector", output, re.I | re.M):
         raise StressError(f"ngspice failed on stress.sp (exit {code}); see {log}")
 
-    currents = printed(output, [f"i{k}" for k in range(2 * len(PAIRS))], log)
+    currents = printed(output, [f"i{k}" for k in range(2 * len(cases()))], log)
     thresholds = printed(output, [f"v{k}" for k in range(2 * len(devices))], log)
     shift = {device: 1e3 * (thresholds[2 * k] - thresholds[2 * k + 1]) for k, device in enumerate(devices)}
 
     report = []
-    for index, pair in enumerate(PAIRS):
+    for index, (pair, mode, _, mirror) in enumerate(cases()):
         error = ratio_error(currents[2 * index], currents[2 * index + 1])
-        report.append((pair, error))
-        print(f"{pair.cell} {pair.reference} to {'+'.join(pair.mirror)}: {error:+.3f} %")
+        report.append((pair, mode, mirror, error))
+        print(f"{pair.cell} {pair.reference} to {'+'.join(mirror)}, {mode}: {error:+.3f} %")
         print(f"{'held' if pair.held else 'other'}_pct = {error:.6g}")
     for (cell, stack), cascodes in STACKS:
         for cascode in cascodes:
@@ -240,9 +256,9 @@ def main():
             print(f"sooch_dvth_mv = {difference:.6g}")
     with open(folder / "stress.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "reference", "mirror", "held", "error_pct"])
-        for pair, error in report:
-            writer.writerow([pair.cell, pair.reference, "+".join(pair.mirror), pair.held, f"{error:.4f}"])
+        writer.writerow(["cell", "reference", "mirror", "mode", "held", "error_pct"])
+        for pair, mode, mirror, error in report:
+            writer.writerow([pair.cell, pair.reference, "+".join(mirror), mode, pair.held, f"{error:.4f}"])
 
 
 if __name__ == "__main__":

@@ -35,15 +35,15 @@ XMck ctail nbc ctx VSS sky130_fd_pr__nfet_g5v0d10v5 w=364 l=1 nf=14 ad=60.32 as=
 
 * SLOW PATH
 * A second pair integrates the same error on XCi and sets XMpj, which pushes about 20 uA
-* into the cmc diode. Its DC gain, 20 to 40 dB above that of the error pair over the corners, divides
+* into the cmc diode. Its DC gain, about 40 dB above that of the error pair, divides
 * the ratio errors of the mirrors that set the output common mode, and its crossover, near
 * 1 MHz against the loop's 20 MHz, costs little phase margin. XMpj is twice the load, so
 * the integrator settles with cmi near cmd, and its range follows the bias current.
 XMis cmd cms itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58   $ sense side; moderate inversion, whose Vgs leaves XMir its Vds when VOCM is 1.8 V on a 3.0 V supply, and 96 um2 for its offset, which the output common mode takes whole; 10 uA
 XMir cmi VOCM itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ as XMis
-XMpl cmd cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ mirror load, long and in strong inversion, so its gm is a fifth of the pair's and its mismatch reaches the input divided by five; 10 uA
-XMpm cmi cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ as XMpl
-XMpj cmc cmi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16   $ twice the load, 20 uA at cmi equal to cmd, so it can take back as much as it adds
+XMpl cmd cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ mirror load, long, so its gm is half the pair's and its 400 um2 of area reach the input at 0.3 mV of sigma, and wide enough to leave XMpj and the pair their Vds at 125 C on a 3.0 V supply; 10 uA
+XMpm cmi cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as XMpl
+XMpj cmc cmi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 nf=4 ad=17.4 as=11.6 pd=121.7 ps=81.16   $ twice the load, 20 uA at cmi equal to cmd, so it can take back as much as it adds
 * Native clamps keep cmi within a few hundred mV of cmd, so that a large excursion at
 * start-up or power-down release cannot wind the integrator up to a rail, from which the
 * small error that the fast path leaves would take microseconds to bring it back.

@@ -182,6 +182,30 @@ def balance(order, left, right, length, names):
     return placed(min(range(len(order) // 2 + 1), key=spread_of))
 
 
+def balance_units(order, reference, length, names):
+    """Insert the units of reference one pair at a time, each pair at mirrored slots, searching
+    every combination of slots, so that a reference of several units can sample its island's
+    stress more finely than balance() does with two blocks."""
+    def placements(current, pairs):
+        if not pairs:
+            yield current
+            return
+        left, right = pairs[0]
+        for slot in range(len(current) // 2 + 1):
+            yield from placements(current[:slot] + [left] + current[slot:len(current) - slot] + [right]
+                                  + current[len(current) - slot:], pairs[1:])
+
+    if len(reference) % 2:
+        raise SystemExit(f"{reference[0]}: an even number of units is needed to place them in pairs")
+    pairs = list(zip(reference[::2], reference[1::2]))
+
+    def spread_of(candidate):
+        terms = stress(candidate, length, names).values()
+        return max(terms) - min(terms)
+
+    return min(placements(order, pairs), key=spread_of)
+
+
 def finger_size(devices, *names):
     sizes = {(snap(devices[name].w / devices[name].nf), devices[name].l) for name in names}
     if len(sizes) != 1:

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from railfda_layout import (BUS, GATE_CONTACT, HVI, HVI_MARGIN, IMPLANT, ISLAND_GAP, LEVEL, LVTN, MET1,  # noqa: E402
                             MET2, NSDM, NWELL, PSDM, SIDE_GAP, TAP_GAP, TAP_WIDTH, TRUNK, WELL_GAP, WELL_OVERLAP,
-                            Gate, Layout, Row, balance, dummies, finger_size, interleave, islands, main,
+                            Gate, Layout, Row, balance, balance_units, dummies, finger_size, interleave, islands, main,
                             read_schematic, single, snap, spread, strap, units)
 
 CELL = "railfda_stage1"
@@ -165,8 +165,8 @@ def build(schematic):
 
     # FOLDING SOURCES
     # The fixed part (pb) and the steered part (cmc) drop their sources onto the VDD
-    # tap between them. Each diode is split into two halves at mirrored places in the
-    # island of the sources it drives, where it sees their mean stress. The replica of
+    # tap between them. Each diode's units sit in pairs at mirrored places in the island
+    # of the sources it drives, where they see the sources' mean stress. The replica of
     # the cmc diode sits in the middle.
     ntaps.append(pcs.y1 + TAP_GAP)
     names = ("XMfixp", "XMfixn", "XMpd")
@@ -181,9 +181,8 @@ def build(schematic):
     fixed.extend("VDD", ntaps[-1] + TAP_WIDTH / 2)
     names = ("XMstp", "XMstn", "XMdc")
     size = finger_size(devices, *names, "XMdr")
-    diode = units(devices["XMdc"])
-    order = balance(centred(interleave(devices, "XMstp", "XMstn"), units(devices["XMdr"])),
-                    diode[:len(diode) // 2], diode[len(diode) // 2:], size[1], names)
+    order = balance_units(centred(interleave(devices, "XMstp", "XMstn"), units(devices["XMdr"])),
+                          units(devices["XMdc"]), size[1], names)
     steered = Row(layout, [dummies(group) for group in islands(order, devices)], size, ntaps[-1] + TAP_WIDTH + TAP_GAP)
     steered.gates_to(+1, {"cmc": 0, "crep": 1})
     steered.extend("VDD", ntaps[-1] + TAP_WIDTH / 2)
