@@ -24,7 +24,7 @@ lfn outp inn 1g
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 
-.nodeset v(xdut.xcmfb.cmi)={vdd-1.4}
+.nodeset v(xdut.xcmfb.cmi)={vdd-1.4} v(xdut.xcmfb.cmd)={vdd-1.4} v(xdut.cmc)={vdd-1.2}
 
 .control
 set num_threads=1

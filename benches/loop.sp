@@ -35,9 +35,10 @@ xloadtn outnt sar platetn sar_sample
 xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 
-* The operating point starts the CMFB's integrator near where it settles, or Newton
-* iterations from 0 V fail at ss_cold in fast mode.
-.nodeset v(xdut.xcmfb.cmi)={vdd-1.4} v(xtian.xcmfb.cmi)={vdd-1.4}
+* The operating point starts the CMFB's integrator, its load and cmc near where they
+* settle, or Newton iterations from 0 V fail at the cold corners in fast mode.
+.nodeset v(xdut.xcmfb.cmi)={vdd-1.4} v(xdut.xcmfb.cmd)={vdd-1.4} v(xdut.cmc)={vdd-1.2}
+.nodeset v(xtian.xcmfb.cmi)={vdd-1.4} v(xtian.xcmfb.cmd)={vdd-1.4} v(xtian.cmc)={vdd-1.2}
 
 .control
 set num_threads=1

@@ -102,16 +102,18 @@ Output common mode under mismatch
 
 With the replica, the reviewer of the change found 13.5 mV of sigma over 30 seeds at tt in fast mode (worst 34.6 mV), against 9.4 mV before the change. Every local reference of about 50 um2 adds about 1.5 % of current sigma, and 1 % of ratio error in a path of 240 uA moves the output common mode by about 4 mV, because the error pair's DC transconductance, about 0.3 mS, is held low for the common-mode loop's phase margin. A larger pair area acts on the pair's own offset only.
 
-The fix is a slow path in the CMFB: a second pair integrates the same error and sets a current into the cmc diode, so the ratio errors are divided by its DC gain while the fast pair still sets the crossover. Three versions were simulated:
+The fix is a slow path in the CMFB: a second pair integrates the same error and sets a current into the cmc diode, so the ratio errors are divided by its DC gain while the fast pair still sets the crossover. Five versions were simulated:
 
 1. An nfet driven by the integrator, pulling 10 uA from cmc. The reviewer found four faults: its current is set by a voltage and does not follow the bias, so at ss, 125 C, 3.0 V, res low the common mode ended 13.4 mV off; the integrator output could not fall below its input common mode, so 9 of 30 seeds failed in low power; power-down drew 226 uA through the native slow pair into the clamped integrator; and the drain-voltage difference of the slow pair left up to 5 mV of built-in offset.
 2. A pfet mirror of a degenerated load pushing 20 uA into cmc, with a native slow pair. Without mismatch the error was at most 0.91 mV and the sigma 1.84 mV, but on a 3.0 V supply with VOCM at 1.8 V the native slow pair's reference device sat at the edge of triode at ss_hot (gds 10 uS), and the integrator, starting a supply ramp at VDD, wound up and took up to 6.8 us to come back (start-up row, ss_cold, low power).
-3. The design now: a g5v0d10v5 slow pair in moderate inversion, whose Vgs leaves room under its drains, a long pfet load in strong inversion, an injection pfet twice the load, native clamps that keep the integrator within a few hundred mV of the load's diode, and the integrator tied to that diode in power-down. The sigma is 1.06 mV over 30 seeds (worst 2.54 mV), start-up takes at most 5.2 us, and power-down draws 0.2 nA at tt (all on the schematic). With the integrator capacitor to VSS in place of VDD, the worst-seed PSRR from VDD fell from 68 to 52 dB, so the capacitor stays on VDD.
+3. A g5v0d10v5 slow pair in moderate inversion, whose Vgs leaves room under its drains, a long pfet load in strong inversion (w 10, l 10 um), an injection pfet twice the load, native clamps that held the integrator within a few hundred mV of the load's diode, and the integrator tied to that diode in power-down. At tt the sigma was 1.06 mV over 30 seeds (worst 2.54 mV) and power-down drew 0.2 nA. A reviewer of the whole change then found that at 125 C on a 3.0 V supply the load took 2.0 V of Vsg, the pair and XMpj neared triode, and the integrator's gain fell from about 540 to about 15: at ff, 125 C, 3.0 V, res low, 8 of 30 seeds ended outside 10 mV (worst -14.4 mV). The same reviewer found that the slow path's crossover near 1 to 2 MHz let a 10 mV VOCM step overshoot 17 % at ff_cold, more than the double-injection margin implies. With the integrator capacitor to VSS in place of VDD, the worst-seed PSRR from VDD had fallen from 68 to 52 dB, so the capacitor stays on VDD.
+4. The load four times wider (w 40, l 10 um) gave the headroom back (30 seeds at ff_hot_rlow: 1.1 mV of sigma), but the native clamps then broke the operating point of the loop bench at ff_cold and ss_cold in fast mode in some views: gmin and source stepping failed and the transient operating point ran for more than 10 minutes, with nodesets on the integrator, the load and cmc helping at one corner and failing at another. Without the clamps every corner converged, but start-up at ss_cold in low power took 10.7 us, because the integrator winds up to VDD during start-up and the small error that the fast path leaves brings it back slowly.
+5. The design now: the clamps are gone, and the load and XMpj sit on 20 and 10 kohm of source degeneration, which lowers the slow path's transconductance, so XCi shrinks to 24 by 24 um and the integrator's recovery from a rail takes a third of the time. On the schematic, start-up takes at most 7.3 us (ss_cold, low power), a 10 mV VOCM step overshoots 13.7 % at ff_cold, the common-mode margin is at least 64.8 deg, and 30 seeds at ff, 125 C, 3.0 V, res low read 1.26 mV of sigma (worst 3.6 mV).
 
 Loop bench operating point at ss_cold
 -------------------------------------
 
-With the slow path, the loop bench's operating point failed at ss_cold in fast mode: dynamic and true gmin stepping and source stepping all failed from 0 V on the integrator. The bench now gives the integrator node a nodeset 1.4 V below VDD, where it settles, and every corner converges. KLU also converged.
+With the slow path, the loop bench's operating point failed at ss_cold in fast mode: dynamic and true gmin stepping and source stepping all failed from 0 V on the integrator. The loop and gain benches now give the integrator, the load's diode and cmc nodesets near where they settle, and with the clamps gone every corner converges in every view.
 
 Stress in the redrawn first stage
 ---------------------------------

@@ -35,24 +35,25 @@ XMck ctail nbc ctx VSS sky130_fd_pr__nfet_g5v0d10v5 w=364 l=1 nf=14 ad=60.32 as=
 
 * SLOW PATH
 * A second pair integrates the same error on XCi and sets XMpj, which pushes about 20 uA
-* into the cmc diode. Its DC gain, about 40 dB above that of the error pair, divides
-* the ratio errors of the mirrors that set the output common mode, and its crossover, near
-* 1 MHz against the loop's 20 MHz, costs little phase margin. XMpj is twice the load, so
-* the integrator settles with cmi near cmd, and its range follows the bias current.
+* into the cmc diode. Its DC gain, about 40 dB above that of the error pair, divides the
+* ratio errors of the mirrors that set the output common mode, while the error pair still
+* sets the crossover. XMpj is twice the load, so the integrator settles with cmi near cmd,
+* and its range follows the bias current. The degeneration keeps the slow path's
+* transconductance low, so that XCi can be small and the integrator comes back quickly
+* from a rail after start-up.
 XMis cmd cms itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58   $ sense side; moderate inversion, whose Vgs leaves XMir its Vds when VOCM is 1.8 V on a 3.0 V supply, and 96 um2 for its offset, which the output common mode takes whole; 10 uA
 XMir cmi VOCM itail VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ as XMis
-XMpl cmd cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ mirror load, long, so its gm is half the pair's and its 400 um2 of area reach the input at 0.3 mV of sigma, and wide enough to leave XMpj and the pair their Vds at 125 C on a 3.0 V supply; 10 uA
-XMpm cmi cmd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as XMpl
-XMpj cmc cmi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 nf=4 ad=17.4 as=11.6 pd=121.7 ps=81.16   $ twice the load, 20 uA at cmi equal to cmd, so it can take back as much as it adds
-* Native clamps keep cmi within a few hundred mV of cmd, so that a large excursion at
-* start-up or power-down release cannot wind the integrator up to a rail, from which the
-* small error that the fast path leaves would take microseconds to bring it back.
-XMkh cmi cmi cmd VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29   $ conducts once cmi rises a native threshold above cmd
-XMkl cmd cmd cmi VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58   $ conducts once cmi falls a native threshold below cmd
+XRpl VDD sl VSS sky130_fd_pr__res_high_po w=0.69 l=42
+XMpl cmd cmd sl VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16   $ mirror load, long, with its gm halved again by 20 kohm, so that its mismatch reaches the input at a fraction of a mV and the integrator's crossover and wind-up stay low; wide enough to leave XMpj and the pair their Vds at 125 C on a 3.0 V supply; 10 uA
+XRpm VDD sm VSS sky130_fd_pr__res_high_po w=0.69 l=42
+XMpm cmi cmd sm VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16   $ as XMpl
+XRpja VDD sj VSS sky130_fd_pr__res_high_po w=0.69 l=42
+XRpjb VDD sj VSS sky130_fd_pr__res_high_po w=0.69 l=42
+XMpj cmc cmi sj VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 nf=4 ad=11.6 as=23.2 pd=81.16 ps=162.3   $ twice the load on half its degeneration, 20 uA at cmi equal to cmd, so it can take back as much as it adds
 XMit itail nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=26 l=1 nf=1 ad=7.54 as=3.77 pd=52.58 ps=26.29   $ one finger of the tail's island, half an nb diode, with no cascode because itail sits near 0.5 V at VOCM 1.5 V; 20 uA, gm/ID 13.4 at L 1u, table tt
 * Bottom plate on VDD, where its capacitance to the substrate costs nothing, and the
 * integrator holds XMpj's gate-source voltage against supply ripple.
-XCi cmi VDD sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+XCi cmi VDD sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * NB DIODE
 XMnd nstack nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=1 nf=2 ad=7.54 as=7.54 pd=52.58 ps=52.58   $ fed with a current from the bias, two tail fingers; 40 uA, gm/ID 13.4 at L 1u, table tt

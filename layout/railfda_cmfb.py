@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-from itertools import permutations
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,10 +21,11 @@ CAP_TAP = 0.30        # bottom plate to a tap stripe
 CAP_GAP = 1.80        # axis to each capm, so VOCM passes between the two
 RISER = 1.30          # OUTP and OUTN risers beyond the resistor array
 LANE = 1.20           # trunk pitch
-LEG_DUMMIES = 1       # fewest at each end of the slow path's pfet island, as in the bias legs
+LEG_DUMMIES = 1       # at each end of each of the slow path's pfet islands, as in the bias legs
 JUMPER = 0.55         # ring side to the via of a met2 jumper over it
 PLATE_PITCH = 2.00    # vias from XCi's bottom plate to the well's tap
-SWITCH_GAP = 1.00     # pfet island to XMpdc at its end
+SWITCH_GAP = 1.00     # pfet islands to XMpdc at the end of their row
+RES_MARGIN = 1.00     # column side to the poly of the source resistors' outer strip
 DROP = 0.29           # centre of a via pair to the end of the met1 line under it
 EXTRA_DUMMIES = 3     # most dummies beyond the default that the tail island may take
 STRESS_GAIN = 0.002   # least drop of an island's stress mismatch, in 1/um, that an extra dummy must buy
@@ -320,12 +320,15 @@ def build(schematic):
     floor, ceiling = snap(-WELL_OVERLAP - HVI_MARGIN), snap(ntaps[-1] + TAP_WIDTH + WELL_OVERLAP + HVI_MARGIN)
 
     # SLOW PATH
-    # A column of its own left of the rings. The island of the load, its mirror and XMpj is
-    # longer than the cell is wide, so it is drawn as a row and turned a quarter turn into a
-    # well along the column's left edge, its gate buses facing right. Right of the well, XCi
-    # sits at the bottom with its bottom plate tied over to the well's tap, and the slow pair
-    # sits level with the error pair, whose gate buses it continues over the ring side, with
-    # the clamps above it. The cmd and cmi wires of both run straight across to the island in met3.
+    # A column of its own left of the rings. The load, its mirror and XMpj each have a source
+    # net of their own, fed from VDD through resistors, so every two-finger unit of theirs takes
+    # an island of its own. The four islands are longer together than the cell is high, so they
+    # are drawn as two rows and turned a quarter turn into a well along the column's left edge,
+    # gate buses facing right, the load and its mirror on one diagonal and XMpj's units on the
+    # other. Right of the well, XCi sits at the bottom with its bottom plate tied over to the
+    # well's tap, the slow pair sits level with the error pair, whose gate buses it continues
+    # over the ring side, and the source resistors stand above the pair. Every wire to the
+    # islands runs straight across in met3.
     slow_sense, slow_replica = devices["XMis"], devices["XMir"]
     if (slow_sense.nets[1], slow_replica.nets[1]) != ("cms", "VOCM") or slow_sense.nets[2] != slow_replica.nets[2]:
         raise SystemExit("XMis and XMir need the gates of the error pair and one source")
@@ -342,32 +345,72 @@ def build(schematic):
     pdb, cmc = inverter.nets[0], push.nets[0]
     if load.nets[:2] != [cmd, cmd] or mirror.nets[:2] != [cmi, cmd] or push.nets[1] != cmi:
         raise SystemExit("XMpl is the diode on cmd, XMpm its mirror on cmi, and XMpj takes its gate from cmi")
-    if any(devices[name].nets[2:] != ["VDD", "VDD"] for name in leg_names):
-        raise SystemExit("XMpl, XMpm and XMpj share one island only with their sources on VDD")
+    sources = {name: devices[name].nets[2] for name in leg_names}
+    if len(set(sources.values())) != 3 or "VDD" in sources.values():
+        raise SystemExit("XMpl, XMpm and XMpj need a source net each, fed from VDD through resistors")
+    if any(devices[name].nets[3] != "VDD" for name in leg_names):
+        raise SystemExit("XMpl, XMpm and XMpj share a well on VDD")
     if tie.nets[:3] != [cmi, pdb, cmd]:
         raise SystemExit("XMpdc ties cmi to cmd under pdb")
 
+    # Source resistors, each from VDD to one pfet's source
+    feeds = {}
+    for device in devices.values():
+        touched = [name for name, net in sources.items() if net in device.nets[:2]]
+        if touched and ("res_" not in device.model or "VDD" not in device.nets[:2]):
+            raise SystemExit(f"{device.name}: the sources of the slow path's pfets reach VDD through resistors alone")
+        for name in touched:
+            feeds.setdefault(name, []).append(device.name)
+    if set(feeds) != set(leg_names):
+        raise SystemExit("XMpl, XMpm and XMpj each need a source resistor")
+    push_feeds = feeds[push.name]
+    order = (push_feeds[:len(push_feeds) // 2] + feeds[load.name] + feeds[mirror.name]
+             + push_feeds[len(push_feeds) // 2:])
+    shared = [order.index(name) for name in feeds[load.name] + feeds[mirror.name]]
+    if sum(shared) * len(push_feeds) != sum(order.index(name) for name in push_feeds) * len(shared):
+        raise SystemExit("XMpj's source resistors need the centroid of the load's and its mirror's")
+    sizes = {(devices[name].w, devices[name].l) for name in order}
+    if len(sizes) != 1:
+        raise SystemExit("the source resistors need one size, so that their ratio sets XMpj's current")
+    res_width, res_length = sizes.pop()
+    res_count = len(order) + 2
+    res_span = snap(res_count * res_width + (res_count - 1) * RES_SPACE)
+
     # The slow pair runs ABBA about its cmi stripe, cmd at both ends, with as many dummies at
-    # each end as XCi's width leaves room for.
+    # each end as XCi's width leaves room for, and one at least. Without one, the sense side
+    # takes both island ends, and the stress moves its threshold a few mV from the replica's.
     unit = [cmd, Gate("cms", "XMis"), itail, Gate("VOCM", "XMir"), cmi]
     pair_island = unit
     for index in range(1, slow_sense.nf):
         pair_island = pair_island + (unit[::-1] if index % 2 else unit)[1:]
     slow_size = finger_size(devices, "XMis", "XMir")
     plate_width = snap(capacitor.w + 2 * MIM_PLATE + 2 * CAP_TAP)
-    pair_dummies = next((count for count in range(DUMMIES, 0, -1)
-                         if span([dummies(pair_island, count)], slow_size[1]) + 2 * SIDE_GAP <= plate_width), 0)
+    pair_dummies = next((count for count in range(DUMMIES, 1, -1)
+                         if span([dummies(pair_island, count)], slow_size[1]) + 2 * SIDE_GAP <= plate_width), 1)
     slow_group = dummies(pair_island, pair_dummies)
-    inner = snap(max(plate_width, span([slow_group], slow_size[1]) + 2 * SIDE_GAP))
+    inner = snap(max(plate_width, span([slow_group], slow_size[1]) + 2 * SIDE_GAP,
+                     RES_MARGIN + res_span + LANE + TRUNK))
 
     # Column widths
     leg_size = finger_size(devices, *leg_names)
+    row_pitch = snap(leg_size[0] + 2 * TAP_GAP + TAP_WIDTH + 2 * LEVEL)   # a tap and the left row's buses between
     p_left = snap(-half - inner - TAP_WIDTH)
     well_right = snap(p_left - WELL_GAP - WELL_OVERLAP)
-    bus_edge = snap(well_right - TAP_WIDTH - TAP_GAP - 2 * LEVEL)   # island's diffusion edge on the bus side
-    side = snap(bus_edge - leg_size[0] - TAP_GAP - TAP_WIDTH)
+    bus_edge = snap(well_right - TAP_WIDTH - TAP_GAP - 2 * LEVEL)   # right row's diffusion edge on the bus side
+    middle_tap = snap(bus_edge - leg_size[0] - TAP_GAP - TAP_WIDTH)
+    side = snap(bus_edge - row_pitch - leg_size[0] - TAP_GAP - TAP_WIDTH)
     axis = snap((p_left + TAP_WIDTH - half) / 2)
     itail_lane = snap(-half - LANE)
+
+    def rise(x, y):
+        """From a met1 line that runs up the cell to a met3 pad"""
+        for dy in (-0.16, 0.16):
+            layout.square(VIA1, x, y + dy, 0.15)
+        layout.square(MET2, x, y, TRUNK)
+        layout.trunk(x, [y], y, y)
+
+    def across(y, x0, x1):
+        layout.box(MET3, min(x0, x1) - TRUNK / 2, y - TRUNK / 2, max(x0, x1) + TRUNK / 2, y + TRUNK / 2)
 
     # Slow pair
     slow = Row(layout, [slow_group], slow_size, pair.y0, axis - span([slow_group], slow_size[1]) / 2)
@@ -397,137 +440,133 @@ def build(schematic):
     stack(layout, axis, slow_straps[cmi], MET2)
     layout.box(MET4, axis - TRUNK / 2, top[3] - TRUNK, axis + TRUNK / 2, slow_straps[cmi])
 
-    # Clamps, cmi bus below and cmd bus above, both reaching left to the column's edge
-    high_clamp, low_clamp = devices["XMkh"], devices["XMkl"]
-    if high_clamp.nets[:3] != [cmi, cmi, cmd] or low_clamp.nets[:3] != [cmd, cmd, cmi]:
-        raise SystemExit("XMkh and XMkl are diodes from cmi to cmd and from cmd to cmi")
-    group = [cmi, Gate(cmi, "XMkh"), cmd, Gate(cmd, "XMkl"), cmi]
-    clamp_land = snap(p_left + TAP_WIDTH + SIDE_GAP + TRUNK / 2)
-    clamps = Row(layout, [group], finger_size(devices, "XMkh", "XMkl"), slow_tap + TAP_WIDTH + TAP_GAP + LEVEL,
-                 clamp_land + TRUNK / 2 + SIDE_GAP)
-    clamps.gates_to(-1, {cmi: 0})
-    clamps.gates_to(+1, {cmd: 0})
-    clamp_cmi, clamp_cmd = clamps.buses[cmi][0], clamps.buses[cmd][0]
-    last = max(x for x, net in clamps.stripes if net == cmi)
-    layout.box(MET1, clamp_land - 0.4, clamp_cmi - BUS / 2, last + SD / 2, clamp_cmi + BUS / 2)
-    layout.box(MET1, clamp_land - 0.4, clamp_cmd - BUS / 2, clamps.buses[cmd][2], clamp_cmd + BUS / 2)
-    clamps.extend(cmi, clamp_cmi)
-    clamps.extend(cmd, clamp_cmd)
-    for y in (clamp_cmi, clamp_cmd):
-        layout.drop(clamp_land, y)
-    clamps.implant(NSDM)
-    layout.box(LVTN, clamps.x0 - LVTN_OVERLAP, clamps.y0 - LVTN_OVERLAP, clamps.x1 + LVTN_OVERLAP,
-               clamps.y1 + LVTN_OVERLAP)
-    if clamp_cmd + BUS / 2 + TAP_GAP > ptaps[-1]:
-        raise SystemExit("the clamps do not fit under the power-down row")
-
     # itail from the tail island, and the row where cmc crosses over to its trunk
     tail_itail = strap([tail], itail, tail.slot(-1, 2), *extent(tail, itail, itail_lane))
     layout.trunk(itail_lane, [slow_straps[itail], tail_itail], slow_straps[itail], tail_itail)
     cmc_y = snap(tail_itail + LANE)
 
-    # Pfet island
-    # One dummy or more at each end, and the fingers ordered so that the load, its mirror and
-    # XMpj see the least spread of island stress. An extra dummy must buy a clear gain, and
-    # the island and XMpdc beyond its upper end must fit the well.
+    # Source resistor array
+    # Straight units in one array with a dummy at each end tied to the taps, and XMpj's units
+    # outermost, so that they share the centroid of the load's and its mirror's. The VDD ends
+    # meet at the top and rise to the n-tap above, and each source leaves the bottom in met3.
+    wires = {sources[name]: snap(slow_tap + TAP_WIDTH + TRACK_CLEAR + index * LANE)
+             for index, name in enumerate(leg_names)}
+    res_middle = snap(max(wires.values()) + HEAD_CLEAR + RES_HEAD + res_length / 2)
+    res_x = snap(p_left + TAP_WIDTH + RES_MARGIN + res_span / 2)
+    ends = resistor(layout, res_x, res_middle, res_width, res_length, res_count)
+    vdd_y = snap(res_middle + res_length / 2 + RES_HEAD + HEAD_CLEAR)
+    if vdd_y + TRACK_CLEAR > ptaps[-1]:
+        raise SystemExit("the source resistors do not fit between the slow pair and the power-down row")
+    if ends[-2][0][0] + TRUNK + 0.3 > itail_lane:
+        raise SystemExit("the source resistors run into the itail trunk")
+    strips = {}
+    for index, name in enumerate(order, 1):
+        net = next(net for net in devices[name].nets[:2] if net != "VDD")
+        (x, low), (_, high) = ends[index]
+        layout.box(MET1, x - BUS / 2, wires[net] - 0.35, x + BUS / 2, low)
+        rise(x, wires[net])
+        strips.setdefault(net, []).append(x)
+        layout.box(MET1, x - SD / 2, high, x + SD / 2, vdd_y + 0.2)
+        layout.via1(x, vdd_y, (0,))
+    layout.box(MET2, ends[1][1][0] - 0.4, vdd_y - TRACK / 2, ends[-2][1][0] + 0.4, vdd_y + TRACK / 2)
+    layout.box(MET2, res_x - 0.4, vdd_y - TRACK / 2, res_x + 0.4, ntaps[0] + TAP_WIDTH)
+    layout.via1(res_x, snap(ntaps[0] + TAP_WIDTH / 2))
+    for index in (0, res_count - 1):
+        (x, low), (_, high) = ends[index]
+        layout.box(MET1, x - SD / 2, slow_tap + TAP_WIDTH / 2, x + SD / 2, low)
+        layout.box(MET1, x - SD / 2, high, x + SD / 2, ptaps[-1] + TAP_WIDTH / 2)
+
+    # Pfet islands
+    # Four islands of one unit each, alike down to their dummies, so that every finger of the
+    # load, its mirror and XMpj sees the same island stress. The right row holds an XMpj unit
+    # and the load, the left row the mirror and the other XMpj unit.
+    if len(units(load)) != 1 or len(units(mirror)) != 1 or len(units(push)) != 2:
+        raise SystemExit("the slow path's islands are laid out for one unit each of XMpl and XMpm and two of XMpj")
     switch_size = finger_size(devices, tie.name)
     well_bottom = snap(TAP_WIDTH + WELL_GAP + WELL_OVERLAP)
     low, high = well_bottom + TAP_WIDTH + SIDE_GAP, ntaps[0] - SIDE_GAP
-    room = high - low - SWITCH_GAP - span([single(tie)], switch_size[1])
 
-    def stress_spread(group):
-        terms = island_stress(group, leg_size[1], leg_names)
-        return max(terms.values()) - min(terms.values())
+    def unit_island(name):
+        return dummies(islands([name], devices)[0], LEG_DUMMIES)
 
-    mirrors = [load.name] * (load.nf // 2) + [mirror.name] * (mirror.nf // 2)
-    pushes = units(push)
-    orders = [islands(list(order), devices)[0] for order in sorted(set(permutations(mirrors + pushes)))]
-    orders += [flanked(list(order), devices, push.name, push.name)
-               for order in sorted(set(permutations(mirrors + pushes[1:])))]
-    island, total = None, 2 * LEG_DUMMIES
-    while True:
-        trials = [dummies_at(group, left, total - left) for group in orders
-                  for left in range(LEG_DUMMIES, total - LEG_DUMMIES + 1)]
-        trials = [group for group in trials if span([group], leg_size[1]) <= room]
-        if not trials:
-            break
-        best = min(trials, key=stress_spread)
-        if island is None or stress_spread(best) < stress_spread(island) - STRESS_GAIN:
-            island = best
-        total += 1
-    if island is None:
-        raise SystemExit("the slow path's pfet island does not fit the column's height")
-    rise_y = snap(high - span([island], leg_size[1]) - SWITCH_GAP - span([single(tie)], switch_size[1]))
+    # Drawn lying in a layout of its own, the right row at the bottom, gate buses below each
+    # row. XMpdc beyond the right row's end spans its cmi and cmd straps, which run on to it.
+    flat = Layout(CELL, devices)
+    flat.junctions = layout.junctions
+    right = Row(flat, [unit_island(push.name), unit_island(load.name)], leg_size, 0.0, 0.0)
+    left = Row(flat, [unit_island(mirror.name), unit_island(push.name)], leg_size, row_pitch, 0.0)
+    for row in (right, left):
+        row.gates_to(-1, {cmd: 0, cmi: 1})
+        row.extend(cmd, row.buses[cmd][0])
+        row.implant(PSDM)
+    switch_y = snap((right.slot(-1, 0) + right.slot(-1, 1) - switch_size[0]) / 2)
+    if right.slot(-1, 1) - right.slot(-1, 0) + 2 * DROP > switch_size[0]:
+        raise SystemExit("XMpdc is too narrow for the cmi and cmd straps")
+    switch = Row(flat, [single(tie)], switch_size, switch_y, right.x1 + SWITCH_GAP)
+    switch.gates_to(-1, {pdb: 1})
+    switch.implant(PSDM)
+    rise_y = snap(high - (switch.x1 - right.x0))
+    if rise_y < low:
+        raise SystemExit("the slow path's pfet islands do not fit the column's height")
 
     def cell_x(y):
-        """The cell's x of a y in the unturned island"""
+        """The cell's x of a y in the unturned islands"""
         return snap(bus_edge - y)
 
     def flat_x(y):
-        """The unturned island's x of a y in the cell"""
+        """The unturned islands' x of a y in the cell"""
         return snap(y - rise_y)
-
-    # Drawn lying in a layout of its own, gate buses below and sources up to the tap above.
-    # XMpdc beyond its right end spans the cmi and cmd straps, which run on to it.
-    flat = Layout(CELL, devices)
-    flat.junctions = layout.junctions
-    legs = Row(flat, [island], leg_size, 0.0, 0.0)
-    legs.gates_to(-1, {cmd: 0, cmi: 1})
-    legs.extend(cmd, legs.buses[cmd][0])
-    legs.extend("VDD", leg_size[0] + TAP_GAP + TAP_WIDTH / 2)
-    legs.implant(PSDM)
-    switch_y = snap((legs.slot(-1, 0) + legs.slot(-1, 1) - switch_size[0]) / 2)
-    if legs.slot(-1, 1) - legs.slot(-1, 0) + 2 * DROP > switch_size[0]:
-        raise SystemExit("XMpdc is too narrow for the cmi and cmd straps")
-    switch = Row(flat, [single(tie)], switch_size, switch_y, legs.x1 + SWITCH_GAP)
-    switch.gates_to(-1, {pdb: 1})
-    switch.implant(PSDM)
-    cmi_exits = [flat_x(slow_straps[cmi]), flat_x(clamp_cmi)]
-    if not legs.x0 < flat_x(cmc_y) < legs.x1:
-        raise SystemExit("the cmc wire misses the pfet island")
 
     def reach(rows, net, *xs):
         found = [x for row in rows for x, name in row.stripes if name == net] + list(xs)
         return min(found) - 0.4, max(found) + 0.4
 
-    for index, (rows, net, xs) in enumerate((([legs, switch], cmi, cmi_exits), ([legs, switch], cmd, []),
-                                              ([legs], cmc, [flat_x(cmc_y)]))):
-        strap(rows, net, legs.slot(-1, index), *reach(rows, net, *xs))
-    for net, xs in ((cmd, [flat_x(slow_straps[cmd]), flat_x(clamp_cmd)]), (cmi, cmi_exits)):
-        _, first, last = legs.buses[net]
-        if min(xs) < first + DROP or max(xs) > last - DROP:
-            raise SystemExit(f"the {net} bus of the pfet island misses the wires from the slow pair and clamps")
+    # Straps, counted from the bus side of each row, and the y of the met3 wire each lands on
+    exits = {cmi: slow_straps[cmi], cmc: cmc_y, **wires}
+    slots = [(right, [cmi, cmd, cmc, sources[push.name], sources[load.name]]),
+             (left, [cmi, cmc, sources[mirror.name], sources[push.name]])]
+    landings = {}
+    for row, nets in slots:
+        for index, net in enumerate(nets):
+            rows = [row, switch] if row is right and net in (cmi, cmd) else [row]
+            y = row.slot(-1, index)
+            strap(rows, net, y, *reach(rows, net, *([flat_x(exits[net])] if net in exits else [])))
+            if net in exits:
+                landings.setdefault(net, []).append(cell_x(y))
 
-    # Turned a quarter turn counterclockwise into the well
+    # Gate buses carried along each row to the cmd and cmi wires from the slow pair
+    buses = {}
+    for row in (right, left):
+        for net in (cmd, cmi):
+            y, first, last = row.buses[net]
+            x = flat_x(slow_straps[net])
+            flat.box(MET1, min(first, x - 0.4), y - BUS / 2, max(last, x + 0.4), y + BUS / 2)
+            buses.setdefault(net, []).append(cell_x(y))
+
+    # Turned a quarter turn counterclockwise into the well. Each row numbers a device's
+    # fingers from one, so XMpj's are numbered again across both rows.
     for polygon in flat.cell.polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
         layout.box((polygon.layer, polygon.datatype), cell_x(y1), rise_y + x0, cell_x(y0), rise_y + x1)
-    layout.fingers += [finger._replace(x=cell_x(finger.y), y=snap(rise_y + finger.x)) for finger in flat.fingers]
-    cmd_bus, cmi_bus = cell_x(legs.buses[cmd][0]), cell_x(legs.buses[cmi][0])
-    cmi_strap, cmc_strap = cell_x(legs.slot(-1, 0)), cell_x(legs.slot(-1, 2))
+    counts = {}
+    for finger in flat.fingers:
+        counts[finger.device] = counts.get(finger.device, 0) + 1
+        layout.fingers.append(finger._replace(index=counts[finger.device], x=cell_x(finger.y),
+                                              y=snap(rise_y + finger.x)))
 
-    def rise(x, y):
-        """From a met1 line that runs up the cell to a met3 pad"""
-        for dy in (-0.16, 0.16):
-            layout.square(VIA1, x, y + dy, 0.15)
-        layout.square(MET2, x, y, TRUNK)
-        layout.trunk(x, [y], y, y)
-
-    def across(y, x0, x1):
-        layout.box(MET3, min(x0, x1) - TRUNK / 2, y - TRUNK / 2, max(x0, x1) + TRUNK / 2, y + TRUNK / 2)
-
-    # Wires across to the island
-    for y, land in ((slow_straps[cmd], pair_land), (clamp_cmd, clamp_land)):
-        rise(cmd_bus, y)
-        layout.trunk(land, [y], y, y)
-        across(y, cmd_bus, land)
-    for y, land in ((slow_straps[cmi], pair_land), (clamp_cmi, clamp_land)):
-        rise(cmi_bus, y)
-        layout.trunk(cmi_strap, [y], y, y)
-        layout.trunk(land, [y], y, y)
-        across(y, cmi_strap, land)
-    layout.trunk(cmc_strap, [cmc_y], cmc_y, cmc_y)
-    across(cmc_y, cmc_strap, -out_lane)
+    # Wires across to the islands
+    for net, y in ((cmd, slow_straps[cmd]), (cmi, slow_straps[cmi])):
+        for x in buses[net]:
+            rise(x, y)
+        layout.trunk(pair_land, [y], y, y)
+    across(slow_straps[cmd], min(buses[cmd]), pair_land)
+    for net, y in exits.items():
+        for x in landings[net]:
+            layout.trunk(x, [y], y, y)
+    across(slow_straps[cmi], min(landings[cmi]), pair_land)
+    across(cmc_y, min(landings[cmc]), -out_lane)
+    for net, xs in strips.items():
+        across(wires[net], min(landings[net]), max(xs))
 
     # pdb comes over in met3 from the power-down row
     gate_x, gate_y = cell_x(switch.buses[pdb][0]), snap(rise_y + switch.gates[0][0])
@@ -550,7 +589,7 @@ def build(schematic):
     frame(layout, "p", [0.0, pair_tap, slow_tap, ptaps[-1]], p_left, -half, right=False)
     frame(layout, "n", ntaps, side, -half, right=False)
     layout.tap("n", side, well_bottom, well_right, well_bottom + TAP_WIDTH)
-    for x in (side, well_right - TAP_WIDTH):
+    for x in (side, middle_tap, well_right - TAP_WIDTH):
         layout.tap("n", x, well_bottom + TAP_WIDTH, x + TAP_WIDTH, ntaps[0])
     layout.box(NWELL, side - WELL_OVERLAP, well_bottom - WELL_OVERLAP, well_right + WELL_OVERLAP,
                ntaps[0] + TAP_WIDTH)
