@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: main test setup tables pytest layout signoff sim datasheet plots crossings clean
+.PHONY: main test setup tables pytest layout signoff sim datasheet plots model-table crossings clean
 
 # Setup runs before anything is built, even under -j.
 .NOTPARALLEL: main test
@@ -52,9 +52,14 @@ datasheet: layout
 
 plots: layout
 	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec
-	$(PYTHON) tools/plot_layout.py $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUTS)) --output doc/plots/layout.png
+	$(PYTHON) tools/plot_layout.py $(foreach cell,stage1 cmfb bias,build/layout/railfda_$(cell).gds) --output doc/plots/layout.png
 	$(PYTHON) tools/model_records.py $(SIGNOFF_RUN)/model/tt $(SIGNOFF_RUN)/values.csv \
 		--run "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"
+
+# The model beside the transistors, for doc/model.rst, from the same sign-off run.
+model-table:
+	$(PYTHON) tools/model_table.py $(SIGNOFF_RUN) --output doc/model_tables.rst \
+		--name "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"
 
 # Every bench of the specification's rows, with the bias and output-stage benches of the
 # project rows, once at the crossings of the specification's ranges, outside CI: with the

@@ -13,7 +13,7 @@ railfda is a fully differential two-stage amplifier that drives the sampling cap
                  |                  +------ [ comp ] <--------+
                  +--------- [ cmfb ] <--- OUTP, OUTN, VOCM ---+
 
-The first stage is drawn and extracted. The bias, output stage, CMFB and compensation are schematics with estimated wire loads.
+The first stage, the CMFB and the bias are drawn and extracted, with wiring capacitance only. The output stage and the compensation are schematics with estimated wire loads.
 
 Pins
 ----
@@ -82,7 +82,7 @@ railfda has no clocked logic. MODE and PD are static levels, buffered by g5v0d10
 Electrical characteristics
 --------------------------
 
-The table is generated from the values of the sign-off run named in its first line, with the first stage extracted from its layout and the other four blocks as schematics. Each line gives the least, typical (tt) and greatest figure over the five corners:
+The table is generated from the values of the sign-off run named in its first line, with the first stage, the CMFB and the bias extracted from their layouts and the other two blocks as schematics. Each line gives the least, typical (tt) and greatest figure over the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -118,14 +118,14 @@ The table is generated from the values of the sign-off run named in its first li
      - 125 C
      - low
 
-Rows that the specification states at tt alone (supply current, the first sampled-error row) and the mismatch rows (30 fixed seeds at tt) have only a tt figure. Input noise is estimated from ``.noise``, because ngspice devices are silent in transient. Model rows come from the model bench of the same run. doc/crossings.rst has the same rows at the four crossings of the ranges that these corners never pair, where the supply current reaches 4.85 mA in fast mode at ff, 125 C, 3.0 V with res low.
+Rows that the specification states at tt alone (supply current, the first sampled-error row) and the mismatch rows (30 fixed seeds at tt) have only a tt figure. Input noise is estimated from ``.noise``, because ngspice devices are silent in transient. Model rows come from the model bench of the same run. doc/crossings.rst has the same rows at the four crossings of the ranges that these corners never pair, where the supply current reaches 5.19 mA in fast mode at ff, 125 C, 3.0 V with res low.
 
 .. include:: datasheet_tables.rst
 
 Typical curves
 --------------
 
-Every curve is at tt, with the extracted first stage. The model's curves come from the sign-off run that ``make main`` made on a clean clone on 2026-12-25. The loop, settle and ICMR curves come from an earlier sign-off run of the same day on the same circuits, whose DC gain, THD, noise and settling figures the clean-clone run repeats exactly, and the noise, power-down and mode-change curves from ``make datasheet`` of the same day. Each caption names its run folder and its view.
+Every curve is at tt, with stage 1, the CMFB and the bias extracted and the output stage and the compensation as schematics. The loop, settle, ICMR and model curves come from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-25, and the noise, power-down and mode-change curves from ``make datasheet`` of the same day on the same circuits. Each caption names its run folder and its view.
 
 Open-loop gain and phase in both modes, from the loop bench:
 
@@ -139,7 +139,7 @@ THD against frequency and against output amplitude, from the model, with the tra
 
 .. image:: plots/thd_model_tt.png
 
-Input-referred noise density in both modes, from ``.noise`` of the open-loop bench (8.98 nV/rtHz at 1 MHz in fast mode, 11.5 nV/rtHz in low power):
+Input-referred noise density in both modes, from ``.noise`` of the open-loop bench (8.86 nV/rtHz at 1 MHz in fast mode, 11.4 nV/rtHz in low power):
 
 .. image:: plots/noise_tt.png
 
@@ -151,9 +151,9 @@ Error at the end of the track phase against track time, for a step from the bott
 
 .. image:: plots/track_model_tt.png
 
-The drawn first stage, 61.7 x 136.6 um:
+The drawn blocks, stage 1 (104.8 x 134.2 um), the CMFB (109.7 x 130.9 um) and the bias (132.7 x 94.8 um):
 
-.. image:: plots/stage1_layout.png
+.. image:: plots/layout.png
 
 Application circuit
 -------------------
@@ -165,22 +165,21 @@ The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 u
 Power-down and mode change
 --------------------------
 
-With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``). In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.31 nA. In a 200 us run of the same bench, outside CI, the supply current was still about 400 nA 2 us after PD was asserted, 34 nA at 20 us and 1.8 nA at 200 us. We have not traced which nodes discharge so slowly. After PD is released the outputs are back within 0.1 % of their value in 608 ns at tt and 845 ns at ss_cold. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
+With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``), and so does the whole amplifier (``powerdown_amplifier``). In power-down the CMFB's integrator is tied to its load's diode, so the slow path starts from its balance when PD is released. In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.60 nA. In a 200 us run of the same bench on the schematic, outside CI and before the CMFB's slow path was added, the supply current was still about 400 nA 2 us after PD was asserted, 34 nA at 20 us and 1.8 nA at 200 us. We have not traced which nodes discharge so slowly. After PD is released the outputs are back within 0.1 % of their value in 1.52 us at tt; the CMFB's slow path sets most of that time. The bench was run at tt alone. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
 
 .. image:: plots/powerdown_tt.png
 
-MODE is meant as a static level. A change while the loop holds its output (``benches/modechange.sp``) gives a glitch of 42 mV from fast to low power and 24 mV back, and the outputs are within 0.1 % again after 100 ns and 151 ns at tt. The worst at the five corners is a 51 mV glitch and 177 ns at ss_hot_rlow. In fast mode the free plate of the extra compensation capacitor is held at its node's level, so that it does not float. A SAR should not sample within 200 ns of a mode change.
+MODE is meant as a static level. A change while the loop holds its output (``benches/modechange.sp``) gives a glitch of 74 mV from fast to low power and 38 mV back at tt, and the outputs are within 0.1 % again after 497 ns and 402 ns. The bench was run at tt alone; the other corners were not run with the CMFB's slow path in place. In fast mode the free plate of the extra compensation capacitor is held at its node's level, so that it does not float. A SAR should not sample within 500 ns of a mode change at tt, and should allow more at the other corners.
 
 .. image:: plots/modechange_tt.png
 
 Not characterised
 -----------------
 
-- VOCM other than 1.65 V. The output stage has 0.85 V of room to either rail at 2 Vpp, so the plan allows 1.5 to 1.8 V, but no bench runs there.
-- The output common mode under mismatch. In the mismatch draws of the crossings runs it ends 11 mV (extracted) to 20 mV (schematic) from VOCM, and no row holds it.
+- VOCM other than 1.65 V, except for the settled output common mode, which the ``ocm`` rows hold within 5 mV of VOCM from 1.5 to 1.8 V. The output stage has 0.85 V of room to either rail at 2 Vpp.
 - PSRR and offset away from tt. The specification asks for them at the worst of a fixed-seed mismatch run, which CI makes at tt.
-- Supply current away from tt. The specification states it at 3.3 V, 27 C and typical process, and the constant-gm bias raises it to 4.85 mA at ff, 125 C, 3.0 V with res low.
+- Supply current away from tt. The specification states it at 3.3 V, 27 C and typical process, and the constant-gm bias raises it to 5.19 mA at ff, 125 C, 3.0 V with res low.
 - Loads other than the SAR sampling load and the gain-of-two network.
-- Layout of the bias, output stage, CMFB and compensation. Only the first stage is drawn, and its extraction gives capacitance only.
+- Layout of the output stage and compensation, which are not drawn yet. The extraction of the drawn blocks gives capacitance only, and the blocks meet in the top netlist with ideal wires between them.
 - Noise in transient and the noise of a sampled output, which ngspice cannot simulate. The noise figures are estimates from ``.noise``.
 - THD above 5 MHz and amplitudes above 2 Vpp, where the model's flat open-loop harmonics no longer hold.

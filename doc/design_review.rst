@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the extracted first stage and the other blocks as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; all other figures come from the CI run of 2026-12-25 with the extracted first stage, unless the row says otherwise. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4; W4 and W5 belong to the work that draws the output stage and compensation and are not in this table yet. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted and the others as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 from the clean-clone CI run of the same day with stage 1, the CMFB and the bias extracted (1643 s). That run repeats the older rows' verdicts. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of railfda was reviewed against the specification before design work be
      - A 1 GH and 1 F break at cmc hides the CMFB output pole and overstates pm_cm.
      - medium
      - cmloop uses double injection at cmc. The loop bench compares its 1 GH and 1 F break once with double injection at the input gates.
-     - cmloop in the CI run. At tt the double-injection margin is 65.4 deg fast and 65.2 deg low power, and a 10 mV VOCM step implies 68.8 and 71.4 deg from its overshoot. The two agree within 6.5 deg at every corner, the step always reading higher. The loop bench reads 66.8 deg by the break and 66.3 deg by double injection at tt, and the two agree within 0.6 deg at every corner.
+     - cmloop in the CI run. At tt the double-injection margin is 65.4 deg fast and 65.2 deg low power, and a 10 mV VOCM step implies 68.8 and 71.4 deg from its overshoot. The two agreed within 6.5 deg at every corner, the step always reading higher, until the CMFB gained its slow path (X3). The loop bench reads 66.8 deg by the break and 66.3 deg by double injection at tt, and the two agree within 0.6 deg at every corner.
    * - R6
      - At 125 C with res low the bias current rises 1.5 to 1.8 times and the gain may fall below 80 dB.
      - medium
@@ -137,3 +137,88 @@ The plan of railfda was reviewed against the specification before design work be
      - low
      - None yet. The output swing is 0.5 V per side about 1.65 V, so 20 mV of common mode costs no headroom, and the SAR input takes it. The CMFB pair and folding sources set it.
      - The start-up bench in the mismatch draws of the crossings runs, printed and not judged. The startup row holds the band without mismatch. No row holds it under mismatch.
+   * - W1
+     - The start-up bench's grounded-source case (input common mode 0.55 V) ended 9.6 mV above VOCM at ss_hot_rlow in fast mode, 0.4 mV inside the start-up band. A bench of the settled output common mode read -18.0 to +4.0 mV at tt over input common mode 0.6 to 2.6 V, because the stage 1 tail follows its Vds.
+     - high
+     - A tenth of the pair and the tail feeds the pb diode, so the fixed folding sources carry half the tail current whatever the input common mode. The CMFB tail and its local diode sit under nbc cascodes, at one Vds. The CMFB's load diodes sit in the steered sources' island. A slow integrating path in the CMFB divides what ratio error is left (V5).
+     - Rows ``ocm`` (within 5 mV at every corner, both modes, 3.0 and 3.6 V, input common mode 0.6, 1.65 and 2.6 V, VOCM 1.5, 1.65 and 1.8 V) and ``ocm_mismatch`` (within 10 mV at every one of 30 seeds at tt). CI run: worst 0.10 mV (ss_hot_rlow, fast, 3.0 V) and worst -2.50 mV (low power, seed 28). The crossings run: see doc/crossings.rst.
+   * - W2
+     - The class-AB stacks copied the output nfet from 5 um fingers against 10 um and the output pfet from 12.2 um fingers against 15 um.
+     - medium
+     - The output pfet is 32 fingers of 12 um and its replica two of them. The nfet replica is one of the output nfet's 10 um fingers. The floating devices' replicas were whole fingers already.
+     - The supply and output-stage rows at every corner in the CI run (3.38 and 0.768 mA at tt; open-loop HD3 worst -72.0 dB at ss_cold).
+   * - W3
+     - ``make crossings`` exited non-zero on the supply-current rows, which the specification states at tt alone.
+     - low
+     - The supply bench runs apart at the crossings and its verdict is not used, and the table script fails on a missed or empty cell. The benches without a mismatch row run at the crossings without draws, because the gain-of-two network's own draw moved their targets.
+     - ``make crossings`` exits 0 (doc/crossings.rst). ``tests/test_crossings_table.py`` covers the read and the exit status.
+   * - V1
+     - Mirror references in islands of other lengths than their mirrors: a review run on the first stage as drawn read +15 % for the tail and +20 % for the sinks against the nb diode, and -30 % for the fixed folding sources against the pb diode.
+     - high
+     - Every mirror's reference sits in its mirror's island, with two dummy fingers at each end, at the place where the mean length-of-diffusion term of its fingers equals that of its mirror's (the layout module's ``balance`` and ``balance_units``). Where the sources differ, as in the bias legs and the CMFB's slow load, the devices sit in islands of identical geometry. Each layout script writes the sa and sb of every finger.
+     - The command bench ``stress`` and its row ``stress`` (within 0.5 %, both modes' currents, every corner). CI run: worst -0.31 % (CMFB tail against its nb diode, ff_cold, low power). The bench also prints the other pairs (worst -0.62 %, the CMFB slow pair tail in low power) and the threshold that stress moves between each Sooch stack device and the cascodes it biases, up to 12.4 mV (the nbc stack against the nb diodes' cascodes), which the fold and sink margins (119 mV and 104 mV at worst) absorb.
+   * - V2
+     - The CMFB tail mirrored the bias cell's nb diode through a shared VSS, where 1 mV of drop moved the output common mode by 5.5 mV.
+     - high
+     - The bias sends currents (nbs, nbf, pbs) to local cascoded diodes in stage 1 and the CMFB. The cascode lines stay voltages. PD pulls the current lines to their rails in the bias.
+     - The ``ocm`` rows and the crossings run. The blocks meet only in the top netlist, so every run still has ideal rails between them, and no top cell is drawn yet.
+   * - V3
+     - More loop gain alone could not close the common-mode error: a wider pair had cost 12 deg of common-mode margin.
+     - high
+     - The causes are removed (W1), and the slow path adds about 40 dB of DC gain below 1 MHz while the error pair keeps the crossover.
+     - ``ocm_mismatch`` and ``pm_cm`` in the CI run (worst -2.50 mV (low power, seed 28); common-mode margin at least 61.4 deg, ff_cold, low power).
+   * - V4
+     - Drawing stage 1 moved the common-mode margin and not its own locked row, the DC gain.
+     - medium
+     - The CMFB's configuration holds the common-mode margin on the drawn CMFB, and the bias's holds the PSRR from VDD over 30 seeds on the drawn bias. The output stage and compensation configurations hold the unity-gain margin on their schematics until they are drawn, listed in signoff/pending.
+     - ``signoff/railfda_cmfb.toml`` (63.7 deg at ff_cold in low power) and ``signoff/railfda_bias.toml`` (69.7 dB at the worst of 30 seeds) in CI.
+   * - V5
+     - With the replica and the cascoded CMFB tail, the reviewer of the change read 13.5 mV of sigma over 30 seeds at tt in fast mode, worst 34.6 mV, against a 10 mV target: 1 % of ratio error in a 240 uA path moves the output common mode by about 4 mV, and each new local reference adds about 1.5 % of current sigma.
+     - high
+     - The CMFB's slow path (doc/failures.rst has its five versions).
+     - ``ocm_mismatch`` in the CI run (worst -2.50 mV (low power, seed 28)). Outside CI, 30 seeds at ff, 125 C, 3.0 V, res low on the schematic: 1.26 mV of sigma, worst 3.6 mV.
+   * - V6
+     - The output common-mode bench was judged by no row.
+     - low
+     - Rows ``ocm`` and ``ocm_mismatch``.
+     - Those rows in the CI run.
+   * - V7
+     - The first slow path could not lower its output below its input common mode: in low power 9 of 30 seeds ended outside 10 mV (worst -16.6 mV).
+     - high
+     - The slow path pushes current into the cmc diode through a pfet twice its load, and settles with its output near the load's diode.
+     - ``ocm_mismatch`` in both modes.
+   * - V8
+     - Power-down drew 226 uA: the integrator was clamped to VSS and the native slow pair conducted into it.
+     - high
+     - The integrator is tied to the load's diode in power-down, and the slow pair is g5v0d10v5.
+     - Row ``powerdown_amplifier`` (whole amplifier, PD high): at most 0.013 uA (ss_hot_rlow) in the CI run.
+   * - V9
+     - The first slow path's injection was set by a voltage and did not follow the bias: at ss, 125 C, 3.0 V, res low the output common mode ended 13.4 mV off and start-up failed there.
+     - high
+     - The injection pfet is a mirror of the slow path's load, so its range follows the bias current. The ``ocm`` rows run at 3.0 and 3.6 V and VOCM 1.5 to 1.8 V.
+     - ``ocm`` in the CI run, and the crossings run.
+   * - V10
+     - The first slow path's drain voltages differed by up to 1 V, which left up to 5 mV of built-in offset (4.96 mV at ff_hot_rlow).
+     - medium
+     - The integrator settles with its output near the load's diode.
+     - ``ocm`` in the CI run and the crossings run (see doc/crossings.rst).
+   * - V11
+     - The power-down row covered the bias cell alone, a value of 6.7e-05 uA read as a missing unit prefix, and the output common-mode rows ran only at each corner's own supply and VOCM 1.65 V.
+     - low
+     - Row ``powerdown_amplifier``, ``as_printed`` on the bias bench, and the ``ocm`` rows widened as in V9.
+     - Those rows in the CI run.
+   * - X1
+     - At 125 C on a 3.0 V supply the slow path's load took 2.0 V of Vsg and its gain fell from about 540 to about 15, so at ff_hot_rlow 8 of 30 seeds ended outside 10 mV (worst -14.4 mV).
+     - medium
+     - The load is four times wider. The native clamps that came with it broke the loop bench's operating point and were dropped, and the load's degeneration keeps start-up within its row.
+     - Outside CI, 30 seeds at ff_hot_rlow on the schematic: 1.26 mV of sigma, worst 3.6 mV. No row holds mismatch away from tt, as the specification asks for mismatch runs at tt.
+   * - X2
+     - The stress bench ran every pair at its fast-mode current. At low-power currents the steered sources read +0.502 % against the cmc diode at ff_cold.
+     - low
+     - The bench runs each pair at both modes' currents, and the cmc diode's units sit in pairs at mirrored places in the steered island, which samples its stress more finely.
+     - Row ``stress``, both modes (-0.31 % (CMFB tail against its nb diode, ff_cold, low power)).
+   * - X3
+     - The slow path's crossover near 1 to 2 MHz let a 10 mV VOCM step overshoot 17 % at ff_cold in fast mode, more than the double-injection margin implies.
+     - low
+     - The degenerated slow path lowers the crossover. A lower one again costs start-up time (7.4 us with half the slow pair's gm, 9.0 us with twice XCi, both without degeneration), so it stays.
+     - cmloop in the CI run: the step overshoots up to 17.7 % at ff_cold in fast mode on the extracted blocks (13.7 % on the schematic), while double injection reads 61.4 deg or more. The step no longer reads higher than double injection at every corner, as R5 once found.

@@ -1,7 +1,7 @@
 Amplifier model
 ===============
 
-The model in ``model/amplifier.py`` treats railfda as the two-stage Miller amplifier of any amplifier text, closed in the gain-of-two loop of the SAR front end. It predicts the gain error, the 0.1 % settling time of a 1 V step, the error left at the end of a SAR track phase, the closed-loop HD2 and HD3, and the input noise. Its parameters come from block simulations at the same corner, which the command bench ``model`` (``benches/model_bench.py``) runs through the sign-off, so the extracted first stage is in them wherever the configuration has its layout.
+The model in ``model/amplifier.py`` treats railfda as the two-stage Miller amplifier of any amplifier text, closed in the gain-of-two loop of the SAR front end. It predicts the gain error, the 0.1 % settling time of a 1 V step, the error left at the end of a SAR track phase, the closed-loop HD2 and HD3, and the input noise. Its parameters come from block simulations at the same corner, which the command bench ``model`` (``benches/model_bench.py``) runs through the sign-off, so the extracted blocks are in them wherever the configuration has its layout.
 
 Parameters
 ----------
@@ -71,63 +71,19 @@ with gamma = 2/3.
 Against the transistors
 -----------------------
 
-The figures below come from the model bench in the sign-off run that ``make main`` made on a clean clone on 2026-12-25 (``signoff run signoff/railfda.toml``, extracted first stage, other blocks as schematics), and the transistor figures from the rows of the same run. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
+The figures below come from the model bench in the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-25 (``signoff run signoff/railfda.toml``, with stage 1, the CMFB and the bias extracted and the output stage and the compensation as schematics), and the transistor figures from the rows of the same run; ``make model-table`` writes the table from that run folder. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
 
-.. list-table::
-   :header-rows: 1
+.. include:: model_tables.rst
 
-   * - corner
-     - 0.1 % settling, model / transistors
-     - difference
-     - track error, fast, model / transistors
-     - track error, low power, model / transistors
-     - THD, model HD3 / transistors
-     - noise at 1 MHz, model / transistors
-   * - tt
-     - 38.8 / 37.2 ns
-     - 4.1 %
-     - 0.0034 / 0.0042 %FS
-     - 0.0032 / 0.0040 %FS
-     - -117.1 / -115.4 dB
-     - 5.2 / 9.0 nV/rtHz
-   * - ss_hot
-     - 51.1 / 48.8 ns
-     - 4.6 %
-     - 0.0062 / 0.0074 %FS
-     - 0.0051 / 0.0066 %FS
-     - -95.5 / -95.2 dB
-     - 6.7 / 11.3 nV/rtHz
-   * - ff_cold
-     - 29.2 / 28.2 ns
-     - 3.6 %
-     - 0.0026 / 0.0035 %FS
-     - 0.0025 / 0.0031 %FS
-     - -118.4 / -122.3 dB
-     - 4.1 / 7.3 nV/rtHz
-   * - ss_cold
-     - 47.9 / 46.9 ns
-     - 2.0 %
-     - 0.0021 / 0.0027 %FS
-     - 0.0027 / 0.0030 %FS
-     - -89.9 / -90.2 dB
-     - 4.4 / 7.5 nV/rtHz
-   * - ss_hot_rlow
-     - 32.5 / 30.2 ns
-     - 7.5 %
-     - 0.0101 / 0.0126 %FS
-     - 0.0060 / 0.0079 %FS
-     - -95.6 / -96.0 dB
-     - 6.3 / 11.4 nV/rtHz
-
-The model's parameters at tt, fast mode, are A0 = 92.8 dB with the network loading the outputs, a unity-gain frequency of 79.3 MHz, p2 at 190 MHz, Cc = 5.52 pF, gm1 = 2.75 mS, I_slew = 402 uA and beta = 0.339.
+The model's parameters at tt, fast mode, are A0 = 93.3 dB with the network loading the outputs, a unity-gain frequency of 79.2 MHz, p2 at 188 MHz, Cc = 5.52 pF, gm1 = 2.75 mS, I_slew = 401 uA and beta = 0.339.
 
 Where they part:
 
-- Settling. The model is 2 to 7.5 % slow at every corner. It leaves out the nulling zero, the class-AB output stage's own slew limit and every pole above p2. These runs do not separate their shares.
-- Track error. The model reads 20 to 30 % below the transistors, at 0.002 to 0.013 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
+- Settling. The model is 3.0 to 8.7 % slow at every corner. It leaves out the nulling zero, the class-AB output stage's own slew limit and every pole above p2. These runs do not separate their shares.
+- Track error. The model reads 12 to 27 % below the transistors, at 0.002 to 0.012 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
 - gm1. omega_u Cc gives 2.75 mS at tt against 3.23 mS for the pair alone, because the output pole and the folding node already take phase and gain at omega_u. The loop uses omega_u Cc, so that the unity-gain frequency is the measured one. The noise uses the pair's own gm.
-- THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.4 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), and within 4 dB at tt and ff_cold, where both are below -115 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
-- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks, with gamma = 2/3. The noise-density bench of ``make datasheet`` reads 43.7 nV/rtHz at 10 kHz and 8.98 nV/rtHz at 1 MHz at tt in fast mode. If the excess at 10 kHz is taken as pure 1/f noise, flicker noise still gives 4.3 nV/rtHz at 1 MHz, and the white part is 7.9 nV/rtHz, of which the 50 ohm sources give 1.3 nV/rtHz. The model's 5.2 nV/rtHz is then two thirds of the amplifier's own white noise, which points at a larger excess noise factor in the kit's models than gamma = 2/3. We have not split the MOSFET noise further, because ngspice itemises only the resistors' noise in this netlist. No row reads the model's noise, and the datasheet quotes the transistor figure.
+- THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.5 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), within 1.6 dB at tt, and within 12 dB at ff_cold, where both are below -120 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
+- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks, with gamma = 2/3. The noise-density bench of ``make datasheet`` reads 43.0 nV/rtHz at 10 kHz and 8.86 nV/rtHz at 1 MHz at tt in fast mode. If the excess at 10 kHz is taken as pure 1/f noise, flicker noise still gives 4.2 nV/rtHz at 1 MHz, and the white part is 7.8 nV/rtHz, of which the 50 ohm sources give 1.3 nV/rtHz. The model's 5.1 nV/rtHz is then two thirds of the amplifier's own white noise, which points at a larger excess noise factor in the kit's models than gamma = 2/3. We have not split the MOSFET noise further, because ngspice itemises only the resistors' noise in this netlist. No row reads the model's noise, and the datasheet quotes the transistor figure.
 
 Records too long for CI come from the model at tt, with the transistor points that the sign-off run makes (``make plots``, which runs ``tools/model_records.py``):
 

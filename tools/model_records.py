@@ -130,7 +130,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     loops, harmonics, amplitude, frequency = read_model(options.model)
-    caption = f"model and extracted first stage, {options.corner}, {options.run}"
+    caption = f"model and extracted blocks, {options.corner}, {options.run}"
     output = Path(options.output)
     plot_thd(loops, harmonics, amplitude, frequency, read_points(options.values, "thd", options.corner)[1],
              caption, output / f"thd_model_{options.corner}.png")

@@ -50,7 +50,7 @@ class Bench:
 
 
 def view(cases):
-    """Extracted first stage or schematic, from the netlists that the runs simulated."""
+    """Drawn blocks extracted or schematic, from the netlists that the runs simulated."""
     found = set()
     for case in cases:
         netlist = case / "cells.spice"
@@ -59,7 +59,7 @@ def view(cases):
         text = netlist.read_text()
         if DRAWN_CELL not in text.lower():
             raise PlotError(f"{netlist} holds no first stage")
-        found.add("extracted first stage" if EXTRACTED_MARK in text else "schematic")
+        found.add("drawn blocks extracted" if EXTRACTED_MARK in text else "schematic")
     if len(found) != 1:
         raise PlotError(f"the cases of {case.parent} mix views: {', '.join(sorted(found))}")
     return found.pop()
