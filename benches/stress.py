@@ -41,14 +41,9 @@ class Pair:
 # Low power runs the MODE-switched pairs at a quarter of their current, and switches
 # off the fast parts of the bias legs.
 PAIRS = [
-    Pair("railfda_stage1", "XMnd", ("XMskp",), 40e-6, True, 10e-6),
-    Pair("railfda_stage1", "XMnd", ("XMskn",), 40e-6, True, 10e-6),
-    Pair("railfda_stage1", "XMnd", ("XMtail",), 40e-6, True, 10e-6),
-    Pair("railfda_stage1", "XMnd", ("XMrt",), 40e-6, True, 10e-6),
-    Pair("railfda_stage1", "XMpd", ("XMfixp",), 47e-6, True, 11.75e-6),
-    Pair("railfda_stage1", "XMpd", ("XMfixn",), 47e-6, True, 11.75e-6),
-    Pair("railfda_stage1", "XMdc", ("XMstp",), 120e-6, True, 30e-6),
-    Pair("railfda_stage1", "XMdc", ("XMstn",), 120e-6, True, 30e-6),
+    *(Pair("railfda_stage1", "XMnd", (mirror,), 40e-6, True, 10e-6) for mirror in ("XMskp", "XMskn", "XMtail", "XMrt")),
+    *(Pair("railfda_stage1", "XMpd", (mirror,), 47e-6, True, 11.75e-6) for mirror in ("XMfixp", "XMfixn")),
+    *(Pair("railfda_stage1", "XMdc", (mirror,), 120e-6, True, 30e-6) for mirror in ("XMstp", "XMstn")),
     Pair("railfda_cmfb", "XMnd", ("XMct",), 40e-6, True, 10e-6),
     Pair("railfda_cmfb", "XMnd", ("XMit",), 40e-6, False, 10e-6),
     Pair("railfda_cmfb", "XMpl", ("XMpm",), 10e-6, False, 2.5e-6),

@@ -7,6 +7,7 @@ of function in each mode, thd and noise, all in fast mode except the low-power t
 """
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -24,6 +25,12 @@ class TableError(Exception):
     pass
 
 
+def finite(value):
+    if not math.isfinite(value):
+        raise ValueError(value)
+    return value
+
+
 def model_figures(log):
     if not log.is_file():
         raise TableError(f"{log} is missing; the model bench did not run at this corner")
@@ -32,7 +39,7 @@ def model_figures(log):
         match = FIGURE.match(line.strip())
         if match:
             try:
-                figures[match[1]] = float(match[2])
+                figures[match[1]] = finite(float(match[2]))
             except ValueError:
                 raise TableError(f"{log}: unparsed figure {line.strip()!r}") from None
     missing = [key for key in MODEL_KEYS if key not in figures]
@@ -49,7 +56,7 @@ def row_values(values):
             words = record["where"].split()
             mode = next((word for word in words[1:] if word.startswith("mode=")), "")
             try:
-                value = float(record["value"])
+                value = finite(float(record["value"]))
             except ValueError:
                 raise TableError(f"{values}: unparsed value {record['value']!r} in row {record['row']}") from None
             table.setdefault((record["row"], words[0], mode), []).append(value)
