@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.amplifier import (Loop, ModelError, closed_loop_harmonic, gain_error, input_noise,  # noqa: E402
-                             scale_harmonic, settling_time_01, track_error)
+from model.amplifier import (BOLTZMANN, DrainNoise, Loop, ModelError, closed_loop_harmonic, gain_error,  # noqa: E402
+                             input_noise, scale_harmonic, settling_time_01, track_error)
 from model.settling import SettlingError  # noqa: E402
 from model.spectrum import SpectrumError, check_gain, check_polarity, harmonics  # noqa: E402
 from model.waveform import WaveformError, read_waveform  # noqa: E402
@@ -29,6 +30,8 @@ SETTLE_GAIN = 2.0
 TRACK_STEP = 2.0
 TRACK_FAST = 100e-9
 TRACK_LOW_POWER = 1e-6
+F_NOISE = 1e6
+SOURCE_RESISTANCE = 100.0       # the noise bench's two 50 ohm sources
 COMP_PORTS = ["outp", "outn", "pgate_p", "ngate_p", "pgate_n", "ngate_n", "vhold"]
 OPERATING = [*COMP_PORTS, "cmc", "crep"]
 
@@ -41,6 +44,18 @@ STARTUP = re.compile(r"Compatibility modes selected:.*\bhs\b")
 
 class BenchError(Exception):
     pass
+
+
+# NOISE PROBES
+# One side's devices on its folding node, each with its operating point in the first stage's
+# copy (drain, gate, source) and its body on its source or on VSS.
+Probe = namedtuple("Probe", "device model count nodes body")
+NOISE_PROBES = {
+    "pair": Probe("XMip1", "nfet_05v0_nvt", 4, ("xcopy.foldp", "cm", "xcopy.tail"), "vss"),
+    "fixed": Probe("XMfixp", "pfet_g5v0d10v5", 1, ("xcopy.foldp", "pbs", "vdd"), "source"),
+    "steered": Probe("XMstp", "pfet_g5v0d10v5", 1, ("xcopy.foldp", "cmc", "vdd"), "source"),
+    "sink": Probe("XMskp", "nfet_g5v0d10v5", 1, ("xcopy.sinkp", "nbs", "0"), "vss"),
+}
 
 
 # READING RESULTS
@@ -312,14 +327,54 @@ def stage1_copy():
     return text
 
 
+def instance_line(name):
+    """The instance line of a first-stage device, continuation lines joined and comment dropped."""
+    lines = (ROOT / "ip" / "railfda_stage1.sp").read_text().split("\n")
+    for index, line in enumerate(lines):
+        if line.split()[:1] == [name]:
+            text = line.split("$")[0]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                text += " " + following[1:].split("$")[0]
+            return text.split()
+    raise BenchError(f"ip/railfda_stage1.sp: no device {name}")
+
+
+def probe_lines(name, probe):
+    """One copy of a first-stage device between sources that the deck sets to its operating point.
+    The drain reaches its source through 1 ohm without noise, so the drain node carries the
+    device's own noise current as volts."""
+    words = instance_line(probe.device)
+    model = next(index for index, word in enumerate(words) if "sky130_fd_pr__" in word)
+    body = f"psource_{name}" if probe.body == "source" else "0"
+    return [f"vpd_{name} pdrain_{name} 0 0",
+            f"rpd_{name} pdrain_{name} dn_{name} 1 noisy=0",
+            f"vpg_{name} pgate_{name} 0 dc 0 ac 1",
+            f"vps_{name} psource_{name} 0 0",
+            f"xprobe_{name} dn_{name} pgate_{name} psource_{name} {body} {' '.join(words[model:])}"]
+
+
 def noise_deck(levels):
-    """The bias cell, fast, drives a copy of the first stage whose CMFB diodes and outputs are held."""
-    device = "@m.xcopy.{}.msky130_fd_pr__{}[{}]"
-    pair = [device.format(f"xmip{k}", "nfet_05v0_nvt", "gm") for k in range(1, 5)]
-    fold = [device.format(name, "pfet_g5v0d10v5", "gm") for name in ("xmfixp", "xmstp")]
-    sink = device.format("xmskp", "nfet_g5v0d10v5", "gm")
-    tail = device.format("xmtail", "nfet_g5v0d10v5", "id")
-    return f"""railfda model first-stage transconductances
+    """The bias cell, fast, drives a copy of the first stage whose CMFB diodes and outputs are held.
+    A copy of each device on a folding node is then set to its operating point alone, and its
+    drain noise is read from .noise in two parts: thermal and flicker."""
+    copy = "@m.xcopy.{}.msky130_fd_pr__{}[{}]"
+    gms = {name: copy.format(probe.device.lower(), probe.model, "gm") for name, probe in NOISE_PROBES.items()}
+    tail = copy.format("xmtail", "nfet_g5v0d10v5", "id")
+    setting = []
+    for name, probe in NOISE_PROBES.items():
+        for terminal, node in zip(("pd", "pg", "ps"), probe.nodes):
+            setting += [f"let level = {'0' if node == '0' else f'v({node})'}", f"alter v{terminal}_{name} dc = $&level"]
+    reading = []
+    for name, probe in NOISE_PROBES.items():
+        item = f"onoise.m.xprobe_{name}.msky130_fd_pr__{probe.model}"
+        reading += [f"noise v(dn_{name}) vpg_{name} lin 1 {F_NOISE:g} {F_NOISE:g} 1",
+                    f'let {name}_thermal = v(\\"{item}.id\\")',
+                    f'let {name}_flicker = v(\\"{item}.1overf\\")',
+                    f"print {name}_thermal {name}_flicker"]
+    probes = [line for name, probe in NOISE_PROBES.items() for line in probe_lines(name, probe)]
+    return f"""railfda model first-stage noise
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 {stage1_copy()}
@@ -338,15 +393,15 @@ vngp ngp 0 {levels['ngate_p']:.9g}
 vpgn pgn 0 {levels['pgate_n']:.9g}
 vngn ngn 0 {levels['ngate_n']:.9g}
 xcopy vdd 0 cm cm nbs pbs nbc pbc cmc crep pgp ngp pgn ngn stage1_copy
+{chr(10).join(probes)}
 .control
 set num_threads=1
-save {' '.join([*pair, *fold, sink, tail])}
 op
-let gm_pair = {' + '.join(pair)}
-let gm_fold = {' + '.join(fold)}
-let gm_sink = {sink}
+{chr(10).join(f"let gm_{name} = {gm}" for name, gm in gms.items())}
 let i_tail = {tail}
-print gm_pair gm_fold gm_sink i_tail
+print {' '.join(f"gm_{name}" for name in NOISE_PROBES)} i_tail
+{chr(10).join(setting)}
+{chr(10).join(reading)}
 .endc
 .end
 """
@@ -423,6 +478,7 @@ def main():
         "slew_low": slew_deck("low"),
         "slew_fast": slew_deck("fast"),
         "noise": noise_deck(operating["fast"]),
+        "noise_bench": bench_deck("noise"),
         "comp": comp_deck(operating),
         "beta": beta_deck(),
     })
@@ -459,11 +515,25 @@ def main():
         figures[f"hd{k}_db"] = 20 * math.log10(closed_loop_harmonic(ratio, k, F_SIGNAL, loops["fast"]))
 
     # NOISE
-    devices = printed_values(logs["noise"], ["gm_pair", "gm_fold", "gm_sink", "i_tail"], "noise.log")
-    density = input_noise(devices["gm_pair"], devices["gm_fold"], devices["gm_sink"], float(os.environ["SIGNOFF_TEMP"]))
-    figures |= {"noise_nv": density * 1e9, "gm_pair_ms": devices["gm_pair"] * 1e3,
-                "gm_fold_ms": devices["gm_fold"] * 1e3, "gm_sink_ms": devices["gm_sink"] * 1e3,
-                "i_tail_ua": devices["i_tail"] * 1e6}
+    # Each device's thermal noise factor comes from its own .noise at its operating point,
+    # and the model is set beside the .noise figure of the whole amplifier.
+    names = [f"{name}_{part}" for name in NOISE_PROBES for part in ("thermal", "flicker")]
+    probed = printed_values(logs["noise"], [*(f"gm_{name}" for name in NOISE_PROBES), "i_tail", *names], "noise.log")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    kt = BOLTZMANN * (temperature + 273.15)
+    side = []
+    for name, probe in NOISE_PROBES.items():
+        gm = probed[f"gm_{name}"]
+        gamma = probed[f"{name}_thermal"] ** 2 / (4 * kt * gm)
+        side.append(DrainNoise(gm=probe.count * gm, gamma=gamma, flicker=probe.count * probed[f"{name}_flicker"] ** 2))
+        figures |= {f"gm_{name}_ms": probe.count * gm * 1e3, f"gamma_{name}": gamma,
+                    f"flicker_{name}_pa": math.sqrt(probe.count) * probed[f"{name}_flicker"] * 1e12}
+    gm1 = side[0].gm
+    density = input_noise(gm1, side, temperature, F_NOISE, SOURCE_RESISTANCE)
+    measured = printed_values(logs["noise_bench"], ["en_nv"], "noise_bench.log")["en_nv"]
+    figures |= {"noise_nv": density * 1e9, "noise_tran_nv": measured,
+                "noise_error_pct": 100 * (density * 1e9 - measured) / measured,
+                "i_tail_ua": probed["i_tail"] * 1e6}
 
     # RECORD
     # The loops and open-loop harmonics, for the model's curves that CI has no time for.

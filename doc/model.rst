@@ -62,11 +62,11 @@ Distortion. A harmonic of order k, read open loop at the same output amplitude, 
 
 HD2 grows in proportion to the amplitude and HD3 to its square. HD3 therefore sees the loop gain at 3 MHz for a 1 MHz tone, which is a third of the loop gain at 1 MHz.
 
-Noise. The thermal noise of the folded cascode, referred to the input and summed over both sides, is
+Noise. On each side the input pair, the fixed and steered folding sources and the sink put their drain noise currents on the same folding node, so each is referred to the input through gm1. Summed over both sides, with the two 50 ohm sources of the noise bench (R_s = 100 ohm in all),
 
-    en^2 = 2 (4 k T gamma / gm1) (1 + gm_fold/gm1 + gm_sink/gm1)
+    en^2 = (2 / gm1^2) sum_i (4 k T gamma_i gm_i + S_f,i (1 MHz / f)) + 4 k T R_s
 
-with gamma = 2/3.
+Each device's gm, thermal noise factor gamma_i and flicker density S_f,i come from block simulations at the corner. The model bench biases a copy of the first stage from the bias cell, reads each device's gm at its operating point, and then sets one copy of each device alone at that operating point, with its drain returned through a noiseless 1 ohm. ngspice's .noise itemises that device's channel thermal noise and flicker noise separately, so gamma_i is the thermal part over 4 k T gm_i. The cascodes, the mirror diodes and the output stage are left out: the cascodes' noise hardly reaches the output, and the diodes' noise is common to both sides. The flicker term falls as 1/f from its 1 MHz value, which holds near 1 MHz and not far below it.
 
 Against the transistors
 -----------------------

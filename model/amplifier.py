@@ -6,7 +6,7 @@ from scipy.integrate import solve_ivp
 from model.settling import SettlingError, settling_time
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 2 / 3                    # long-channel thermal noise factor
+F_FLICKER = 1e6                  # frequency at which a device's flicker density is given
 
 
 class ModelError(Exception):
@@ -149,7 +149,35 @@ def decibels(ratio):
 
 
 # NOISE
-def input_noise(gm1, gm_fold, gm_sink, temperature_c):
-    """Input-referred thermal noise density of the folded cascode, both sides, in V/rtHz."""
+@dataclass(frozen=True)
+class DrainNoise:
+    gm: float                    # S
+    gamma: float                 # thermal noise factor, the drain current's 4 kT gamma gm
+    flicker: float               # flicker density of the drain current at F_FLICKER, A^2/Hz
+
+    def __post_init__(self):
+        for name in ("gm", "gamma", "flicker"):
+            value = getattr(self, name)
+            if not (np.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} must be finite and not negative, got {value}")
+
+    def density(self, temperature_c, frequency):
+        """Drain current noise density, A^2/Hz; the flicker falls as 1/f."""
+        kt = BOLTZMANN * (temperature_c + 273.15)
+        return 4 * kt * self.gamma * self.gm + self.flicker * F_FLICKER / frequency
+
+
+def input_noise(gm1, side, temperature_c, frequency=F_FLICKER, source_resistance=0.0):
+    """Input-referred noise density of the folded cascode, both sides, in V/rtHz.
+
+    The pair, the folding sources and the sink of one side all put their drain noise
+    currents on that side's folding node, so each is referred to the input through gm1.
+    source_resistance is the sum of the two sources' resistances.
+    """
+    if not (np.isfinite(gm1) and gm1 > 0):
+        raise ModelError(f"gm1 must be finite and positive, got {gm1}")
+    if not (np.isfinite(source_resistance) and source_resistance >= 0):
+        raise ModelError(f"source_resistance must be finite and not negative, got {source_resistance}")
     kt = BOLTZMANN * (temperature_c + 273.15)
-    return np.sqrt(2 * 4 * kt * GAMMA / gm1 * (1 + gm_fold / gm1 + gm_sink / gm1))
+    currents = sum(device.density(temperature_c, frequency) for device in side)
+    return np.sqrt(2 * currents / gm1 ** 2 + 4 * kt * source_resistance)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.amplifier import (Loop, ModelError, closed_loop_harmonic, damping, gain_error, input_noise,
+from model.amplifier import (DrainNoise, Loop, ModelError, closed_loop_harmonic, damping, gain_error, input_noise,
                              loop_gain, phase_margin, scale_harmonic, settling_time_01, step_response,
                              track_error, unity_gain_frequency)
 
@@ -106,14 +106,43 @@ def test_harmonics_grow_with_amplitude_by_their_order(k, expected):
 
 
 # NOISE
+KT = 1.380649e-23 * 300.15
+
+
 def test_noise_of_the_input_pair_alone():
-    kt = 1.380649e-23 * 300.15
-    assert input_noise(2e-3, 0.0, 0.0, 27.0) == pytest.approx(math.sqrt(2 * 4 * kt * (2 / 3) / 2e-3))
+    pair = DrainNoise(gm=2e-3, gamma=2 / 3, flicker=0.0)
+    assert input_noise(2e-3, [pair], 27.0) == pytest.approx(math.sqrt(2 * 4 * KT * (2 / 3) / 2e-3))
 
 
-def test_noise_rises_with_the_load_transconductances():
-    alone = input_noise(2e-3, 0.0, 0.0, 27.0)
-    assert input_noise(2e-3, 2e-3, 0.0, 27.0) == pytest.approx(alone * math.sqrt(2))
+def test_a_load_of_the_pair_transconductance_doubles_the_noise_power():
+    pair = DrainNoise(gm=2e-3, gamma=1.0, flicker=0.0)
+    sink = DrainNoise(gm=2e-3, gamma=1.0, flicker=0.0)
+    assert input_noise(2e-3, [pair, sink], 27.0) == pytest.approx(input_noise(2e-3, [pair], 27.0) * math.sqrt(2))
+
+
+def test_flicker_falls_as_one_over_f():
+    flicker = DrainNoise(gm=0.0, gamma=0.0, flicker=1e-22)
+    at_1mhz = input_noise(2e-3, [flicker], 27.0, 1e6)
+    assert at_1mhz == pytest.approx(math.sqrt(2 * 1e-22) / 2e-3)
+    assert input_noise(2e-3, [flicker], 27.0, 4e6) == pytest.approx(at_1mhz / 2)
+
+
+def test_source_resistance_adds_its_own_density():
+    quiet = DrainNoise(gm=0.0, gamma=0.0, flicker=0.0)
+    assert input_noise(2e-3, [quiet], 27.0, source_resistance=100.0) == pytest.approx(math.sqrt(4 * KT * 100.0))
+
+
+@pytest.mark.parametrize("field, value", [("gm", float("nan")), ("gamma", -0.1), ("flicker", float("inf"))])
+def test_a_garbled_noise_parameter_fails(field, value):
+    parameters = dict(gm=2e-3, gamma=1.0, flicker=0.0)
+    parameters[field] = value
+    with pytest.raises(ModelError):
+        DrainNoise(**parameters)
+
+
+def test_noise_without_input_gain_fails():
+    with pytest.raises(ModelError):
+        input_noise(0.0, [DrainNoise(gm=2e-3, gamma=1.0, flicker=0.0)], 27.0)
 
 
 # BAD PARAMETERS

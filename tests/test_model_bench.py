@@ -252,6 +252,22 @@ def test_noise_deck_devices_are_in_the_schematic(monkeypatch):
         assert re.search(rf"(?m)^{name} ", schematic), name
 
 
+def test_noise_probes_copy_their_devices(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.noise_deck(dict.fromkeys(bench.OPERATING, 1.65))
+    for name, probe in bench.NOISE_PROBES.items():
+        sizes = " ".join(bench.instance_line(probe.device)[5:])
+        assert f"xprobe_{name} dn_{name} pgate_{name} psource_{name}" in deck
+        assert sizes in deck
+        assert f"rpd_{name} pdrain_{name} dn_{name} 1 noisy=0" in deck
+
+
+def test_a_device_missing_from_the_schematic_fails():
+    with pytest.raises(bench.BenchError, match="no device XMnothing"):
+        bench.instance_line("XMnothing")
+
+
 def test_command_outside_signoff_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], cwd=ROOT, env=environment,
