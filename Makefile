@@ -43,15 +43,17 @@ sim:
 # Tables and curves come from the sign-off run that make main leaves, with the drawn blocks
 # extracted, and from the datasheet's own benches at tt, which hold no row.
 SIGNOFF_RUN := build/signoff/railfda/spec
+RIPPLE := 1e6,3e6,10e6,20e6,50e6,100e6,200e6,300e6
 
 datasheet: layout
 	signoff sim benches/datasheet.toml powerdown modechange --corner tt --out build/datasheet
 	signoff sim benches/datasheet.toml noise_density --corner tt --at mode=1,0 --out build/datasheet_noise
+	signoff sim benches/datasheet.toml ripple --corner tt --at mode=1,0 --at ripple=$(RIPPLE) --out build/datasheet_ripple
 	$(PYTHON) tools/datasheet.py --output doc/datasheet_tables.rst --name "signoff run signoff/railfda.toml" \
 		--date "$$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)" extracted=$(SIGNOFF_RUN)
 
 plots: layout
-	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec build/datasheet_ripple/spec
 	$(PYTHON) tools/plot_layout.py $(foreach cell,stage1 cmfb bias,build/layout/railfda_$(cell).gds) --output doc/plots/layout.png
 	$(PYTHON) tools/model_records.py $(SIGNOFF_RUN)/model/tt $(SIGNOFF_RUN)/values.csv \
 		--run "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import ripple_post  # noqa: E402
 from model.waveform import WaveformError, read_waveform  # noqa: E402
 from tools.datasheet import DRAWN_CELL, EXTRACTED_MARK, MODES, default_mode, read_config  # noqa: E402
 
@@ -20,6 +21,8 @@ CORNER = "tt"
 CASE = re.compile(rf"{CORNER}(?:_mode_(?P<mode>[01])(?:\.0)?)?(?:_vdd_[0-9.]+)?")
 DEFAULT_MODE = default_mode(read_config("signoff/railfda.toml")[1])
 SIZE = (6, 4)
+RIPPLE_PEAK = 0.03              # V, as the ripple bench drives it
+RIPPLE_DELAY = 5e-9             # plate read after the clock's falling edge
 DPI = 80
 
 
@@ -65,13 +68,13 @@ def view(cases):
     return found.pop()
 
 
-def finish(figure, bench, name, output):
-    figure.text(0.01, 0.01, bench.caption(), fontsize=7, color="dimgrey")
+def finish(figure, caption, name, output):
+    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = output / name
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
-    print(f"{path}: {path.stat().st_size // 1024} kB, {bench.caption()}")
+    print(f"{path}: {path.stat().st_size // 1024} kB, {caption}")
 
 
 def edges(time, control):
@@ -96,7 +99,7 @@ def loop_plot(runs, output):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.set_title("Open-loop gain and phase, switch on (loop bench)")
-    finish(figure, bench, "loop_tt.png", output)
+    finish(figure, bench.caption(), "loop_tt.png", output)
 
 
 # STEP
@@ -110,7 +113,7 @@ def settle_plot(runs, output):
     axes.set_ylabel("differential output (V)")
     axes.set_title("1 V output step, gain of two (settle bench)")
     axes.legend()
-    finish(figure, bench, "settle_tt.png", output)
+    finish(figure, bench.caption(), "settle_tt.png", output)
 
 
 # NOISE
@@ -125,7 +128,7 @@ def noise_plot(runs, output):
     axes.set_title("Input-referred noise density, loop open (noise_density bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
-    finish(figure, bench, "noise_tt.png", output)
+    finish(figure, bench.caption(), "noise_tt.png", output)
 
 
 # INPUT COMMON MODE
@@ -154,7 +157,7 @@ def icmr_plot(runs, output):
     axes.set_ylabel("open-loop DC gain (dB)")
     axes.set_title("Gain over input common mode, 3.0 V supply (icmr bench)")
     axes.legend()
-    finish(figure, bench, "icmr_tt.png", output)
+    finish(figure, bench.caption(), "icmr_tt.png", output)
 
 
 # CONTROL INPUTS
@@ -185,7 +188,7 @@ def powerdown_plot(runs, output):
     outputs.set_title("PD asserted and released, gain of two (powerdown bench)")
     supply.set_ylabel("VDD current (mA)")
     supply.set_xlabel("time (us), dashed lines at the edges of PD")
-    finish(figure, bench, "powerdown_tt.png", output)
+    finish(figure, bench.caption(), "powerdown_tt.png", output)
 
 
 def modechange_plot(runs, output):
@@ -214,7 +217,49 @@ def modechange_plot(runs, output):
     axes[1, 0].set_ylabel("VDD current (mA)")
     axes[0, 0].legend(fontsize=8)
     figure.suptitle("MODE changed in the gain-of-two loop (modechange bench)", fontsize=10)
-    finish(figure, bench, "modechange_tt.png", output)
+    finish(figure, bench.caption(), "modechange_tt.png", output)
+
+
+# SUPPLY RIPPLE
+RIPPLE_CASE = re.compile(rf"{CORNER}_mode_(?P<mode>[01])(?:\.0)?_ripple_(?P<frequency>[0-9.e+]+)")
+
+
+def ripple_plot(runs, output):
+    """Sampled error under 30 mV of ripple on each rail, from the transient runs, against the
+    bound that the AC transfer to the plate difference gives, in both modes."""
+    for run in runs:
+        folder = Path(run) / "ripple"
+        cases = [(RIPPLE_CASE.fullmatch(case.name), case) for case in sorted(folder.iterdir())] if folder.is_dir() else []
+        cases = [(int(match["mode"]), case) for match, case in cases if match]
+        if cases:
+            break
+    else:
+        raise PlotError(f"no {CORNER} run of the ripple bench in {', '.join(map(str, runs))}")
+    figure, panels = plt.subplots(1, 2, figsize=(8, 4), sharey=True)
+    for axes, mode in zip(panels, (1, 0)):
+        points = sorted((ripple_post.printed_frequency(case / "run.log"), case) for found, case in cases if found == mode)
+        if not points:
+            raise PlotError(f"{folder}: no {MODES[mode]} case")
+        for rail, colour in (("vdd", "tab:blue"), ("vss", "tab:orange")):
+            bound = read_waveform(points[0][1] / f"bound_{rail}.dat", ["frequency", "gain"])
+            axes.loglog(bound["frequency"], bound["gain"] * RIPPLE_PEAK / ripple_post.FULL_SCALE * 100, color=colour,
+                        linewidth=0.8, label=f"{rail.upper()}, AC bound")
+            errors = []
+            for frequency, case in points:
+                reference = ripple_post.held_samples(case / "reference.dat", RIPPLE_DELAY)
+                errors.append(ripple_post.sampled_error(reference, ripple_post.held_samples(case / f"{rail}.dat",
+                                                                                            RIPPLE_DELAY)))
+            axes.loglog([frequency for frequency, _ in points], errors, color=colour, marker="o", linestyle="none",
+                        label=f"{rail.upper()}, sampled")
+        axes.axhline(0.02 * RIPPLE_PEAK / 0.01, color="grey", linewidth=0.5, linestyle="--",
+                     label="0.02 %FS per 10 mV")
+        axes.set_title(MODES[mode], fontsize=9)
+        axes.set_xlabel("ripple frequency (Hz)")
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0].set_ylabel(f"sampled error (%FS) at {RIPPLE_PEAK * 1e3:.0f} mV peak")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("Supply ripple at the top code, gain of two (ripple bench)", fontsize=10)
+    finish(figure, f"{view(case for _, case in cases)}, {CORNER}, run folder {run}", "ripple_tt.png", output)
 
 
 def main():
@@ -232,6 +277,7 @@ def main():
         icmr_plot(args.runs, output)
         powerdown_plot(args.runs, output)
         modechange_plot(args.runs, output)
+        ripple_plot(args.runs, output)
     except (PlotError, WaveformError) as error:
         sys.exit(f"plots: {error}")
 
