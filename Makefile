@@ -54,7 +54,7 @@ datasheet: layout
 
 plots: layout
 	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) build/datasheet/spec build/datasheet_noise/spec build/datasheet_ripple/spec
-	$(PYTHON) tools/plot_layout.py $(foreach cell,stage1 cmfb bias,build/layout/railfda_$(cell).gds) --output doc/plots/layout.png
+	$(PYTHON) tools/plot_layout.py $(foreach cell,stage1 cmfb bias outstage comp,build/layout/railfda_$(cell).gds) --output doc/plots/layout.png
 	$(PYTHON) tools/model_records.py $(SIGNOFF_RUN)/model/tt $(SIGNOFF_RUN)/values.csv \
 		--run "signoff run signoff/railfda.toml of $$(date -r $(SIGNOFF_RUN)/values.csv +%Y-%m-%d)"
 

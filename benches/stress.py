@@ -36,10 +36,12 @@ class Pair:
 
 
 # MIRROR PAIRS
-# Held: the pairs that set the output common mode and the signal path's currents. The
-# class-AB replicas of the output stage join them when that block is drawn.
-# Low power runs the MODE-switched pairs at a quarter of their current, and switches
-# off the fast parts of the bias legs.
+# Held: the pairs that set the output common mode and the signal path's currents. Every
+# class-AB replica of the output stage is held, because each one sits in the translinear
+# loop that sets the output devices' quiescent current.
+# Low power runs the MODE-switched pairs of stage 1 and the CMFB at a quarter of their
+# current and those of the output stage at a fifth, and switches off the fast parts of the
+# bias legs.
 PAIRS = [
     *(Pair("railfda_stage1", "XMnd", (mirror,), 40e-6, True, 10e-6) for mirror in ("XMskp", "XMskn", "XMtail", "XMrt")),
     *(Pair("railfda_stage1", "XMpd", (mirror,), 47e-6, True, 11.75e-6) for mirror in ("XMfixp", "XMfixn")),
@@ -59,6 +61,10 @@ PAIRS = [
     Pair("railfda_bias", "XMcp2", ("XMbm1", "XMbm2"), 10e-6, False, 10e-6, ("XMbm1",)),
     Pair("railfda_bias", "XMwd", ("XMyn",), 20e-6, False, 5e-6),
     Pair("railfda_bias", "XMbd", ("XMbo",), 25e-6, False, 6.25e-6),
+    *(Pair("railfda_outstage", "XMrn1", (mirror,), 50e-6, True, 10e-6) for mirror in ("XMon", "XMnn")),
+    *(Pair("railfda_outstage", "XMrp1", (mirror,), 50e-6, True, 10e-6) for mirror in ("XMop", "XMnp")),
+    *(Pair("railfda_outstage", "XMrn2", (mirror,), 50e-6, True, 10e-6) for mirror in ("XMfnp", "XMfnn")),
+    *(Pair("railfda_outstage", "XMrp2", (mirror,), 50e-6, True, 10e-6) for mirror in ("XMfpp", "XMfpn")),
 ]
 
 # SOOCH STACKS
