@@ -12,7 +12,7 @@ VIEWS = {"extracted": "extracted layout", "schematic": "schematic"}
 MODES = {1: "fast", 0: "low power"}
 TYPICAL = "tt"
 DRAWN_CELL = ".subckt railfda_stage1"
-EXTRACTED_MARK = "railfda_stage1, extracted by Magic"
+LEAF_CELLS = ("railfda_bias", "railfda_stage1", "railfda_outstage", "railfda_cmfb", "railfda_comp")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -104,22 +104,27 @@ def read_values(folder, corner_names):
     return values
 
 
+def netlist_view(text):
+    """extracted when every leaf cell of a run netlist was extracted by Magic, schematic when none
+    was, and mixed otherwise."""
+    marks = [f"{cell}, extracted by Magic" in text for cell in LEAF_CELLS]
+    return "extracted" if all(marks) else "schematic" if not any(marks) else "mixed"
+
+
 def check_view(folder, view):
     """Fail unless the netlists of the run agree with the view stated for it."""
     # signoff labels every row "met on the schematic" whatever the run simulated, so the view
     # is stated on the command line and held against the netlists here.
-    netlists, extracted = [], []
+    netlists = {}
     for path in sorted(Path(folder).glob("*/*/cells.spice")):
         text = path.read_text()
         if DRAWN_CELL in text.lower():
-            netlists.append(path)
-            extracted.append(EXTRACTED_MARK in text)
+            netlists[path] = netlist_view(text)
     if not netlists:
         fail(f"{folder}: no run netlist holds {DRAWN_CELL!r}, so the view {view!r} cannot be confirmed")
-    if view == "extracted" and not all(extracted):
-        fail(f"{folder}: stated as extracted, but {netlists[extracted.index(False)]} holds no extracted cell")
-    if view == "schematic" and any(extracted):
-        fail(f"{folder}: stated as schematic, but {netlists[extracted.index(True)]} holds an extracted cell")
+    for path, found in netlists.items():
+        if found != view:
+            fail(f"{folder}: stated as {view}, but the netlist {path} is {found}")
 
 
 def worst(samples, low, high):

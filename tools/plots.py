@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import ripple_post  # noqa: E402
 from model.waveform import WaveformError, read_waveform  # noqa: E402
-from tools.datasheet import DRAWN_CELL, EXTRACTED_MARK, MODES, default_mode, read_config  # noqa: E402
+from tools.datasheet import DRAWN_CELL, MODES, default_mode, netlist_view, read_config  # noqa: E402
 
 CORNER = "tt"
 CASE = re.compile(rf"{CORNER}(?:_mode_(?P<mode>[01])(?:\.0)?)?(?:_vdd_[0-9.]+)?")
@@ -62,8 +62,8 @@ def view(cases):
         text = netlist.read_text()
         if DRAWN_CELL not in text.lower():
             raise PlotError(f"{netlist} holds no first stage")
-        found.add("drawn blocks extracted" if EXTRACTED_MARK in text else "schematic")
-    if len(found) != 1:
+        found.add({"extracted": "every block extracted", "schematic": "schematic"}.get(netlist_view(text), "mixed"))
+    if len(found) != 1 or "mixed" in found:
         raise PlotError(f"the cases of {case.parent} mix views: {', '.join(sorted(found))}")
     return found.pop()
 
