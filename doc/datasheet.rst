@@ -13,7 +13,7 @@ railfda is a fully differential two-stage amplifier that drives the sampling cap
                  |                  +------ [ comp ] <--------+
                  +--------- [ cmfb ] <--- OUTP, OUTN, VOCM ---+
 
-The first stage, the CMFB and the bias are drawn and extracted, with wiring capacitance only. The output stage and the compensation are schematics with estimated wire loads.
+Every block is drawn and extracted, with wiring capacitance only. The five blocks meet in the top netlist, on ideal wires, because the top cell is not drawn yet.
 
 Pins
 ----
@@ -82,7 +82,7 @@ railfda has no clocked logic. MODE and PD are static levels, buffered by g5v0d10
 Electrical characteristics
 --------------------------
 
-The table is generated from the values of the sign-off run named in its first line, with the first stage, the CMFB and the bias extracted from their layouts and the other two blocks as schematics. Each line gives the least, typical (tt) and greatest figure over the five corners:
+The table is generated from the values of the sign-off run named in its first line, with all five blocks extracted from their layouts. Each line gives the least, typical (tt) and greatest figure over the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,25 @@ The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 u
 Power-down and mode change
 --------------------------
 
-With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``), and so does the whole amplifier (``powerdown_amplifier``). In power-down the CMFB's integrator is tied to its load's diode, so the slow path starts from its balance when PD is released. In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.60 nA. In a 200 us run of the same bench on the schematic, outside CI and before the CMFB's slow path was added, the supply current was still about 400 nA 2 us after PD was asserted, 34 nA at 20 us and 1.8 nA at 200 us. We have not traced which nodes discharge so slowly. After PD is released the outputs are back within 0.1 % of their value in 1.52 us at tt; the CMFB's slow path sets most of that time. The bench was run at tt alone. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
+With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``), and so does the whole amplifier (``powerdown_amplifier``). In power-down the CMFB's integrator is tied to its load's diode, so the slow path starts from its balance when PD is released. In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.60 nA. When PD is asserted the outputs jump to the level of the feedback network, and the charge that this moves has to settle before the current reaches that figure. Most of it sits on the free plates of the low-power compensation capacitors, which the holders keep at vhold in fast mode and then recharge. Before vhold was held at VDD in power-down, only the output pfet's replica diode fed that charge, in subthreshold, and the current fell about as 1/t (466 nA at 2 us, 38 nA at 20 us, 2.4 nA at 200 us). With vhold held, the same charge flows within a few microseconds. In a 200 us run of the power-down bench's circuit outside CI (tt, fast mode, all five blocks extracted), averaged over windows around each time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - time after PD
+     - 2 us
+     - 5 us
+     - 20 us
+     - 60 us
+     - 200 us
+   * - supply current
+     - 2.3 uA
+     - 0.80 uA
+     - 4.6 nA
+     - 1.6 nA
+     - 1.0 nA
+
+What remains after 20 us is the CMFB's integrator, tied to its load's diode in power-down, which settles the same way through a diode in subthreshold (2.0 nA at 20 us, 0.24 nA at 200 us). After PD is released the outputs are back within 0.1 % of their value in 1.52 us at tt; the CMFB's slow path sets most of that time. The bench was run at tt alone. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
 
 .. image:: plots/powerdown_tt.png
 
@@ -180,6 +198,7 @@ Not characterised
 - PSRR and offset away from tt. The specification asks for them at the worst of a fixed-seed mismatch run, which CI makes at tt.
 - Supply current away from tt. The specification states it at 3.3 V, 27 C and typical process, and the constant-gm bias raises it to 5.19 mA at ff, 125 C, 3.0 V with res low.
 - Loads other than the SAR sampling load and the gain-of-two network.
-- Layout of the output stage and compensation, which are not drawn yet. The extraction of the drawn blocks gives capacitance only, and the blocks meet in the top netlist with ideal wires between them.
+- The wiring between the blocks, because the top cell is not drawn yet. The extraction of each block gives capacitance only, with no resistance and no inductance.
+- Magic's extraction adds the met4 top plate's coupling to the met3 bottom plate across each MIM capacitor's area, in parallel with the capacitor itself (121 fF beside each 2.74 pF Miller capacitor), so the extracted Miller capacitance is 4.4 % high. The extracted unity-gain bandwidth therefore reads a few percent low and the phase margin a few tenths of a degree high (69.1 against 68.6 deg at tt in fast mode, extracted against schematic compensation).
 - Noise in transient and the noise of a sampled output, which ngspice cannot simulate. The noise figures are estimates from ``.noise``.
 - THD above 5 MHz and amplitudes above 2 Vpp, where the model's flat open-loop harmonics no longer hold.

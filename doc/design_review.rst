@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4; W4 and W5 belong to the work that draws the output stage and compensation and are not in this table yet. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted and the others as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 from the clean-clone CI run of the same day with stage 1, the CMFB and the bias extracted (1643 s). That run repeats the older rows' verdicts. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted and the others as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 from the clean-clone CI run of the same day with stage 1, the CMFB and the bias extracted (1643 s). That run repeats the older rows' verdicts. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,16 @@ The plan of railfda was reviewed against the specification before design work be
      - low
      - The supply bench runs apart at the crossings and its verdict is not used, and the table script fails on a missed or empty cell. The benches without a mismatch row run at the crossings without draws, because the gain-of-two network's own draw moved their targets.
      - ``make crossings`` exits 0 (doc/crossings.rst). ``tests/test_crossings_table.py`` covers the read and the exit status.
+   * - W4
+     - After PD the supply current took about 200 us to settle (400 nA at 2 us, 34 nA at 20 us, 1.8 nA at 200 us), with the node that held the charge not traced.
+     - low
+     - Traced (doc/failures.rst): the free plates of the low-power capacitors, which jump with the outputs when PD is asserted, were recharged from vhold, and only the subthreshold replica diode fed vhold. A pfet on pdb (XMpsv) now holds vhold at VDD in power-down.
+     - A 200 us run of the power-down bench's circuit outside CI, all five blocks extracted, tt: 2.3 uA at 2 us, 4.6 nA at 20 us, 1.0 nA at 200 us, against 466, 38 and 2.4 nA before; the figures are in the datasheet. Row ``powerdown_amplifier`` holds the settled current in the CI run.
+   * - W5
+     - A 30 mV sine on VDD in the function bench at tt raised the sampled error to 0.03 to 0.15 %FS in fast mode and 0.19 to 0.32 %FS in low power for ripple between 20 and 200 MHz, in proportion to the code.
+     - medium
+     - The path was found by probing (doc/failures.rst): above the CMFB's crossover the output common mode follows the output pfets' sources, and the two SAR switches, unequal at the top code, turn it into a plate difference; in low power the class-AB split under load moves the halves apart by itself. The repair is left to later work.
+     - The datasheet's ripple bench (``make datasheet``, ``benches/ripple.sp``), VDD and VSS apart, both modes, tt, all five blocks extracted: RIPPLE_FIGURES
    * - V1
      - Mirror references in islands of other lengths than their mirrors: a review run on the first stage as drawn read +15 % for the tail and +20 % for the sinks against the nb diode, and -30 % for the fixed folding sources against the pb diode.
      - high
@@ -222,3 +232,8 @@ The plan of railfda was reviewed against the specification before design work be
      - low
      - The degenerated slow path lowers the crossover. A lower one again costs start-up time (7.4 us with half the slow pair's gm, 9.0 us with twice XCi, both without degeneration), so it stays.
      - cmloop in the CI run: the step overshoots up to 17.7 % at ff_cold in fast mode on the extracted blocks (13.7 % on the schematic), while double injection reads 61.4 deg or more. The step no longer reads higher than double injection at every corner, as R5 once found.
+   * - E1
+     - Magic's extraction adds the coupling of each MIM capacitor's met4 top plate to its met3 bottom plate across the capm area, in parallel with the capacitor (121 fF beside each 2.74 pF Miller capacitor, 138 fF beside each 3.2 pF low-power capacitor), where the capm dielectric is already the capacitor. The extracted Miller capacitance is 4.4 % high.
+     - low
+     - None in the design. The extracted unity-gain bandwidth reads a few percent low, on the safe side of its row, and the phase margin a few tenths of a degree high against at least 9.8 deg to spare. The datasheet states it.
+     - The compensation's configuration in the CI run, and the loop bench at tt with the compensation extracted and as schematic (69.07 against 68.64 deg, 77.4 against 80.6 MHz in fast mode).

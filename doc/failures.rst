@@ -124,3 +124,103 @@ Bias cell twice the size of the first stage
 -------------------------------------------
 
 The first drawing of the bias put every 11 by 2 um leg finger in its own island of identical geometry, because the legs' sources are the drains of different mode switches and cannot share diffusion. In one row the cell came out 262 by 75 um, 19,556 um2. The legs now sit in two tiers of identical islands, with the reference in the upper tier and the nbs and nbf legs mirrored about it, and the cell is 132.7 by 94.8 um.
+
+Compensation capacitors too close in KLayout's deck
+---------------------------------------------------
+
+The first drawing of the compensation joined the 37 um and 40 um bottom plates of one side only over the narrower width. Beside the wider plate's overhang, the kit's KLayout deck then read two plates 0.72 um apart with no met3 between them, against 1.2 um (capm.2b), and joining them over the wider width still left a sliver at the narrower plate's corner. Each side's bottom plates are now one met3 sheet over their bounding box, on the output.
+
+Compensation cell larger than the first stage
+---------------------------------------------
+
+With the 5.73 um nulling strips standing upright beside their capacitors, three strips and their ring spanned 18 um across each side and the cell came out 144.4 by 137.4 um (19,839 um2). The strips now lie a quarter turn over, so each end meets its capacitor's via stack or its gate lane directly, and the cell is 119.5 by 137.3 um (16,408 um2).
+
+Resistor rings tied to VSS through the substrate alone
+------------------------------------------------------
+
+The p-tap rings around the compensation's nulling resistors first reached VSS only through the substrate. LVS passed, because Magic merges the substrate into VSS, but the rings had no metal path to the rail. Each ring's sides now run on as taps to the cell's VSS ring.
+
+Supply current that took 200 us to settle after power-down
+----------------------------------------------------------
+
+After PD was asserted, the supply current read about 400 nA at 2 us, 34 nA at 20 us and 1.8 nA at 200 us. A 200 us run of the power-down bench's circuit outside CI, with every block's VDD on its own source (tt, fast mode, stage 1, the CMFB and the bias extracted), put 389 nA of the 466 nA at 2 us and 35 of the 38 nA at 20 us in the output stage. There vhold rose from 2.51 V at 2 us to 2.72 V at 200 us. In power-down vhold was held only by the output pfet's replica diode XMrp1. When PD is asserted the outputs jump to the level of the feedback network, and the free plates of the low-power capacitors, which the holders keep at vhold in fast mode, jump with them. The holders then recharge the plates from vhold, and XMrp1 feeds that charge from VDD in subthreshold, where its current is exponential in its voltage, so the current fell about as 1/t. The CMFB's integrator, tied to its load's diode in power-down, charged the same way with a smaller share (55 nA at 2 us, 2 nA at 20 us).
+
+A pfet on pdb (XMpsv) now holds vhold at VDD in power-down, as XMpsp holds iabp, and the holders recharge the plates in a few microseconds. The same charge now flows sooner: in the same scratch run with all five blocks extracted the current reads 2.3 uA at 2 us, 4.6 nA at 20 us and 1.0 nA at 200 us, against 466, 38 and 2.4 nA before, and the release from power-down is unchanged (0.82 us at tt in the bias bench).
+
+Model noise at 0.55 to 0.6 of .noise
+------------------------------------
+
+The model counted the channel thermal noise of the pair, the folding sources and the sink with gamma = 2/3 and no flicker noise, and read 5.1 nV/rtHz at tt against 8.86 nV/rtHz from .noise. ngspice itemises every device's noise generators when the noise analysis is given its points per summary, which the earlier reading had missed. At 1 MHz, tt, the first stage gives 4.55 nV/rtHz of pair thermal noise, 2.35 nV/rtHz of pair flicker, 4.51 and 4.18 nV/rtHz of thermal and flicker noise from the sinks (with their cascodes and diodes), and 3.09 and 1.83 nV/rtHz from the folding sources, input-referred; everything else is below 0.1 nV/rtHz, and the 50 ohm sources add 1.27 nV/rtHz. The native pair's thermal noise factor is about 2 and the sink's 1.3, not 2/3, and the sinks' flicker noise is as large as their thermal noise at 1 MHz. The model now reads each folding-node device's gm, thermal noise factor and flicker density from that device's own .noise at its operating point (doc/model.rst), and reads 8.69 nV/rtHz at tt, 2.0 % below .noise.
+
+Supply ripple reaching the sampled output
+-----------------------------------------
+
+A review run put a 30 mV sine on VDD in the function bench at tt and found the sampled error rising to 0.03 to 0.15 %FS in fast mode and 0.19 to 0.32 %FS in low power for ripple between 20 and 200 MHz, in proportion to the code. We probed the path with AC runs outside CI, from a rail to the difference between the two sampling plates, in the gain-of-two loop with the switches on and the sources set for a 0.98 V differential output (tt, all five blocks extracted). The figures are plate difference per volt of ripple, at their worst between 1 and 300 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - fast, VDD
+     - fast, VSS
+     - low power, VDD
+     - low power, VSS
+   * - whole amplifier, top code
+     - 0.169 (186 MHz)
+     - 0.211
+     - 0.269
+     - 0.334
+   * - whole amplifier, zero code
+     - 0.0006
+     -
+     - 0.0004
+     -
+   * - switches replaced by fixed 300 ohm
+     - 0.028
+     - 0.027
+     -
+     -
+   * - only the output pfets' sources rippled
+     - 0.183
+     -
+     -
+     -
+   * - the rest of the output stage's rail
+     - 0.025
+     -
+     -
+     -
+   * - only stage 1's rail
+     - 0.039
+     -
+     -
+     -
+   * - only the bias's rail
+     - 0.016
+     -
+     -
+     -
+   * - only the CMFB's rail
+     - 0.004
+     -
+     -
+     -
+   * - only the compensation's rail
+     - 0.001
+     -
+     -
+     -
+   * - nulling resistors four times larger
+     - 0.185
+     -
+     -
+     -
+
+The path, read from these runs:
+
+- Above the CMFB's crossover (17 MHz in fast mode at tt) nothing holds the output common mode. It follows VDD by up to 0.57 near 45 MHz, almost all of it through the output pfets' sources, while each gate is held to its output by the Miller capacitor and its nulling resistor. The output's own differential ripple is small, 0.058 per volt at 186 MHz in fast mode.
+- The two SAR switches turn that common mode into a plate difference. At the top code one switch passes its source at 2.15 V and the other at 1.15 V, so their resistances differ by a factor of about three and the two plates follow the common mode with different gain and phase. With equal fixed resistors in their place the figure falls from 0.169 to 0.028.
+- In low power the class-AB split under the feedback network's load current moves the two halves apart by itself: the output's own differential ripple is 0.32 per volt, before the switches.
+- The nulling resistor does not help on its own: four times the resistance gives 0.185.
+
+The repair is left to later work. The datasheet's ripple bench reads the sampled error itself, with the plates read after the switches open.
