@@ -152,6 +152,15 @@ def test_a_run_with_one_block_left_schematic_is_not_extracted(tmp_path):
         run_main(tmp_path / "tables.rst", f"extracted={folder}")
 
 
+def test_a_bench_that_lists_fewer_cells_reads_by_the_cells_it_defines(tmp_path):
+    folder = copy_run(tmp_path, ["gain_dc,tt mode=1,95.0,dB,schematic"])
+    netlist = folder / "loop" / "tt_mode_1" / "cells.spice"
+    netlist.write_text(netlist.read_text().replace(
+        "* railfda_comp, extracted by Magic\n.subckt railfda_comp VDD VSS\n.ends\n", ""))
+    run_main(tmp_path / "tables.rst", f"extracted={folder}")
+    assert (tmp_path / "tables.rst").exists()
+
+
 def test_a_run_with_no_netlist_to_confirm_its_view_fails(tmp_path):
     folder = copy_run(tmp_path, ["gain_dc,tt mode=1,95.0,dB,schematic"])
     shutil.rmtree(folder / "loop")

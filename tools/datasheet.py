@@ -105,10 +105,14 @@ def read_values(folder, corner_names):
 
 
 def netlist_view(text):
-    """extracted when every leaf cell of a run netlist was extracted by Magic, schematic when none
-    was, and mixed otherwise."""
-    marks = [f"{cell}, extracted by Magic" in text for cell in LEAF_CELLS]
-    return "extracted" if all(marks) else "schematic" if not any(marks) else "mixed"
+    """extracted when every leaf cell that a run netlist defines was extracted by Magic, schematic
+    when none was, and mixed otherwise. A bench may list fewer cells than the amplifier has (the
+    stress bench has no capacitors to judge), so a cell that the netlist does not define is not
+    counted."""
+    lowered = text.lower()
+    defined = [cell for cell in LEAF_CELLS if f".subckt {cell} " in lowered]
+    marks = [f"{cell}, extracted by Magic" in text for cell in defined]
+    return "extracted" if marks and all(marks) else "schematic" if not any(marks) else "mixed"
 
 
 def check_view(folder, view):
