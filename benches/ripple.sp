@@ -23,7 +23,7 @@ vocm vocm 0 1.65
 .csparam frequency = {frequency}
 
 * SAR CLOCK
-* The clock's DC level holds the switches on for the operating point and the AC bound, and
+* The clock's DC level holds the switches on for the operating point and the AC transfer, and
 * the transient starts from the pulse's low level.
 vclock clock 0 dc {vsar} pulse(0 {vsar} {t1} 1n 1n {track-1n} {period})
 rclock clock sar 50
@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* AC BOUND
+* AC TRANSFER
 * Each rail in turn drives the plate difference with the switches on.
 op
 alter vdd acmag = 1

@@ -39,8 +39,9 @@ def sampled_error(reference, rippled):
 
 
 def ac_bound(path, amplitude, frequency):
-    """Sampled error that the AC transfer from a rail to the plate difference allows at frequency,
-    at the worst phase, in % of full scale."""
+    """Plate difference that the AC transfer from a rail gives at frequency,
+    at its peak, in % of full scale. It is printed beside the sampled error as the small-signal
+    reading of the same path with the switches held on; the sampled error can exceed it."""
     data = read_waveform(path, ["frequency", "gain"], min_points=10)
     if not data["frequency"][0] <= frequency <= data["frequency"][-1]:
         raise WaveformError(f"{path}: {frequency:g} Hz is outside the sweep")

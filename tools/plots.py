@@ -226,7 +226,7 @@ RIPPLE_CASE = re.compile(rf"{CORNER}_mode_(?P<mode>[01])(?:\.0)?_ripple_(?P<freq
 
 def ripple_plot(runs, output):
     """Sampled error under 30 mV of ripple on each rail, from the transient runs, against the
-    bound that the AC transfer to the plate difference gives, in both modes."""
+    figure that the AC transfer to the plate difference gives, in both modes."""
     for run in runs:
         folder = Path(run) / "ripple"
         cases = [(RIPPLE_CASE.fullmatch(case.name), case) for case in sorted(folder.iterdir())] if folder.is_dir() else []
@@ -243,7 +243,7 @@ def ripple_plot(runs, output):
         for rail, colour in (("vdd", "tab:blue"), ("vss", "tab:orange")):
             bound = read_waveform(points[0][1] / f"bound_{rail}.dat", ["frequency", "gain"])
             axes.loglog(bound["frequency"], bound["gain"] * RIPPLE_PEAK / ripple_post.FULL_SCALE * 100, color=colour,
-                        linewidth=0.8, label=f"{rail.upper()}, AC bound")
+                        linewidth=0.8, label=f"{rail.upper()}, AC transfer")
             errors = []
             for frequency, case in points:
                 reference = ripple_post.held_samples(case / "reference.dat", RIPPLE_DELAY)
