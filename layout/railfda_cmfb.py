@@ -5,10 +5,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from railfda_layout import (BUS, DUMMIES, HVI, HVI_MARGIN, IMPLANT, LEVEL, LVTN, MET1, MET2, MET3, MET4,  # noqa: E402
-                            MIM_PLATE, NSDM, NWELL, PSDM, RES_HEAD, RES_SPACE, SD, SIDE_GAP, TAP_GAP, TAP_WIDTH, TRUNK,
-                            VIA1, VIA2, VIA3, WELL_GAP, WELL_OVERLAP, Gate, Layout, Row, dummies, dummies_at,
-                            finger_size, flanked, frame, island_stress, islands, main, mim, read_schematic, resistor,
-                            single, snap, span, strap, units)
+                            MIM_PLATE, NSDM, NWELL, PSDM, RES_HEAD, RES_SPACE, SD, SIDE_GAP, TAP_GAP,
+                            TAP_WIDTH, TRUNK, VIA1, VIA2, WELL_GAP, WELL_OVERLAP, Gate, Layout, Row, dummies,
+                            dummies_at, finger_size, flanked, frame, island_stress, islands, main, mim,
+                            read_schematic, resistor, single, snap, span, strap, units)
 
 CELL = "railfda_cmfb"
 LVTN_OVERLAP = 0.30
@@ -53,18 +53,6 @@ def tracks(spans, clear=0.5):
         ends[level:level + 1] = [high]
         levels[net] = level
     return levels
-
-
-def stack(layout, x, y, bottom=MET1):
-    """Vias from bottom (met1 or met2) up to met4 at (x, y), each metal a 0.8 um pad."""
-    if bottom == MET1:
-        layout.via1(x, y)
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            layout.square(VIA2, x + dx, y + dy, 0.2)
-            layout.square(VIA3, x + dx, y + dy, 0.2)
-    for metal in (MET2, MET3, MET4):
-        layout.square(metal, x, y, TRUNK)
 
 
 def part(device, count):
@@ -165,7 +153,7 @@ def build(schematic):
         inner = max(CAP_GAP, riser + TRUNK / 2 + 0.6 - cap_w)
         plate, top = mim(layout, sign * (inner + cap_w / 2), centre, cap_w, cap_l)
         caps[bottom_net] = plate
-        stack(layout, sign * cms_x, cms_track, MET2)
+        layout.stack(sign * cms_x, cms_track, MET2)
         layout.box(MET4, sign * cms_x - TRUNK / 2, cms_track, sign * cms_x + TRUNK / 2, top[1] + 0.4)
     plate_top = max(plate[3] for plate in caps.values())
     plate_side = max(max(-plate[0], plate[2]) for plate in caps.values())
@@ -192,7 +180,7 @@ def build(schematic):
     if not max(plate_inner + 0.6, LANE) <= min(drop_x, cms_x, riser) <= max(drop_x, cms_x, riser) <= plate_side - 0.6:
         raise SystemExit("the cms and output wires no longer land on the capacitor plates")
     for sign in (-1, 1):
-        stack(layout, sign * drop_x, y)
+        layout.stack(sign * drop_x, y)
         layout.box(MET4, sign * drop_x - TRUNK / 2, plate_top - 0.6, sign * drop_x + TRUNK / 2, y)
 
     # TAIL CASCODES
@@ -437,7 +425,7 @@ def build(schematic):
                      capacitor.l)
     if plate[3] + CAP_TAP > pair_tap:
         raise SystemExit("XCi does not fit below the slow pair")
-    stack(layout, axis, slow_straps[cmi], MET2)
+    layout.stack(axis, slow_straps[cmi], MET2)
     layout.box(MET4, axis - TRUNK / 2, top[3] - TRUNK, axis + TRUNK / 2, slow_straps[cmi])
 
     # itail from the tail island, and the row where cmc crosses over to its trunk

@@ -4,10 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from railfda_layout import (BUS, HVI, HVI_MARGIN, LEVEL, LICON, MET1, MET2, MET3, MET4, MIM_PLATE,  # noqa: E402
-                            NSDM, NWELL, PSDM, RES_HEAD, RES_SPACE, SIDE_GAP, STRAP_GAP, TAP_GAP, TAP_WIDTH,
-                            TRUNK, VIA1, VIA2, VIA3, WELL_GAP, WELL_OVERLAP, Gate, Layout, Row, finger_size, frame,
-                            islands, main, mim, read_schematic, resistor, single, snap, span, strap, units)
+from railfda_layout import (BUS, HVI, HVI_MARGIN, LEVEL, LICON, MET1, MET2, MET3, MET4, MIM_PLATE, NSDM, NWELL,  # noqa: E402
+                            PSDM, RES_HEAD, RES_SPACE, SIDE_GAP, STRAP_GAP, TAP_GAP, TAP_WIDTH, TRUNK, VIA1,
+                            WELL_GAP, WELL_OVERLAP, Gate, Layout, Row, finger_size, frame, islands, main, mim,
+                            read_schematic, resistor, single, snap, span, strap, units)
 
 CELL = "railfda_comp"
 LANE = 1.20           # trunk pitch
@@ -25,16 +25,6 @@ SLOT = 0.19           # licon slot of a poly resistor end, 2.0 long
 SLOT_PITCH = 0.71     # with 0.52 between slots, as the kit's cell draws them
 SLOT_MARGIN = 0.08    # poly beyond a slot
 VIA_PITCH = 0.32
-
-
-def stack(layout, x, y):
-    """Vias from a met2 pad up to met4 at (x, y), each metal a 0.8 um pad."""
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            layout.square(VIA2, x + dx, y + dy, 0.2)
-            layout.square(VIA3, x + dx, y + dy, 0.2)
-    for metal in (MET2, MET3, MET4):
-        layout.square(metal, x, y, TRUNK)
 
 
 def head(layout, x, y, w):
@@ -185,7 +175,7 @@ def build(schematic):
             if ring_half > min(centre - plate[1], plate[3] - centre):
                 raise SystemExit(f"{part.name}'s ring is taller than its capacitor")
             rungs += [snap(centre - ring_half), snap(centre + ring_half)]
-            stack(layout, sign * stack_u, centre)
+            layout.stack(sign * stack_u, centre, MET2)
             layout.box(MET4, sign * (stack_u - TRUNK / 2), centre - TRUNK / 2, sign * (capm_u + TRUNK),
                        centre + TRUNK / 2)
             layout.box(MET2, sign * stack_u, centre - TRUNK / 2, outer, centre + TRUNK / 2)

@@ -300,6 +300,28 @@ class Layout:
                 for x in (-half, half - TAP_WIDTH):
                     self.tap(kind, x, below + TAP_WIDTH, x + TAP_WIDTH, above)
 
+    def stack(self, x, y, bottom=MET1):
+        """Vias from bottom (met1 or met2) up to met4 at (x, y), each metal a 0.8 um pad."""
+        if bottom == MET1:
+            self.via1(x, y)
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                self.square(VIA2, x + dx, y + dy, 0.2)
+                self.square(VIA3, x + dx, y + dy, 0.2)
+        for metal in (MET2, MET3, MET4):
+            self.square(metal, x, y, TRUNK)
+
+    def wells(self, ntaps, half):
+        """The n-well over the rows from the lowest n-tap stripe to the top, and the HVI layer
+        around the whole cell, whose p-tap ring starts at y = 0. Returns the HVI layer's half
+        width, bottom and top."""
+        self.box(NWELL, -half - WELL_OVERLAP, ntaps[0] - WELL_OVERLAP, half + WELL_OVERLAP,
+                 ntaps[-1] + TAP_WIDTH + WELL_OVERLAP)
+        edge = snap(half + WELL_OVERLAP + HVI_MARGIN)
+        floor, ceiling = snap(-WELL_OVERLAP - HVI_MARGIN), snap(ntaps[-1] + TAP_WIDTH + WELL_OVERLAP + HVI_MARGIN)
+        self.box(HVI, -edge, floor, edge, ceiling)
+        return edge, floor, ceiling
+
     def junction_lines(self):
         return [f"{name} ad={ad:.4g} as={area:.4g} pd={pd:.4g} ps={ps:.4g}"
                 for name, (ad, area, pd, ps) in sorted(self.junctions.items())]

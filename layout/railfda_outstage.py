@@ -4,10 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from railfda_layout import (BUS, GATE_CONTACT, HVI, HVI_MARGIN, LEVEL, MET1, MET2, MET3, NSDM, NWELL,  # noqa: E402
-                            PSDM, SIDE_GAP, STRAP, TAP_GAP, TAP_WIDTH, TRUNK, VIA1, VIA2, WELL_GAP, WELL_OVERLAP,
-                            Device, Gate, Layout, Row, balance, dummies, finger_size, flanked, islands, main,
-                            read_schematic, single, snap, span, strap, units)
+from railfda_layout import (BUS, GATE_CONTACT, LEVEL, MET1, MET2, MET3, NSDM, NWELL, PSDM, SIDE_GAP, STRAP,  # noqa: E402
+                            TAP_GAP, TAP_WIDTH, TRUNK, VIA1, VIA2, WELL_GAP, WELL_OVERLAP, Device, Gate,
+                            Layout, Row, balance, dummies, finger_size, flanked, islands, main, read_schematic,
+                            single, snap, span, strap, units)
 
 CELL = "railfda_outstage"
 LANE = 1.20           # trunk pitch
@@ -223,11 +223,7 @@ def build(schematic):
     rows = [nfets, floating, *wells.values(), pfets, *pd_rows, *up_rows]
     half = snap(max(max(-row.x0, row.x1) for row in rows) + SIDE_GAP + TAP_WIDTH)
     layout.rings(ptaps, ntaps, half)
-    layout.box(NWELL, -half - WELL_OVERLAP, ntaps[0] - WELL_OVERLAP, half + WELL_OVERLAP,
-               ntaps[-1] + TAP_WIDTH + WELL_OVERLAP)
-    edge = snap(half + WELL_OVERLAP + HVI_MARGIN)
-    floor, ceiling = snap(-WELL_OVERLAP - HVI_MARGIN), snap(ntaps[-1] + TAP_WIDTH + WELL_OVERLAP + HVI_MARGIN)
-    layout.box(HVI, -edge, floor, edge, ceiling)
+    edge, floor, ceiling = layout.wells(ntaps, half)
 
     # OUTPUTS
     # Two straps over each output row, from the axis out to the output's trunk at the cell edge

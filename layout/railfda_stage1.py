@@ -4,9 +4,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from railfda_layout import (BUS, GATE_CONTACT, HVI, HVI_MARGIN, IMPLANT, ISLAND_GAP, LEVEL, LVTN, MET1,  # noqa: E402
-                            MET2, NSDM, NWELL, PSDM, SIDE_GAP, TAP_GAP, TAP_WIDTH, TRUNK, WELL_GAP, WELL_OVERLAP,
-                            Gate, Layout, Row, balance, balance_units, dummies, finger_size, interleave, islands, main,
+from railfda_layout import (BUS, GATE_CONTACT, IMPLANT, ISLAND_GAP, LEVEL, LVTN, MET1, MET2, NSDM, PSDM,  # noqa: E402
+                            SIDE_GAP, TAP_GAP, TAP_WIDTH, TRUNK, WELL_GAP, WELL_OVERLAP, Gate, Layout, Row,
+                            balance, balance_units, dummies, finger_size, interleave, islands, main,
                             read_schematic, single, snap, spread, strap, units)
 
 CELL = "railfda_stage1"
@@ -206,11 +206,7 @@ def build(schematic):
     layout.rings(ptaps, ntaps, half)
 
     # WELLS
-    layout.box(NWELL, -half - WELL_OVERLAP, ntaps[0] - WELL_OVERLAP, half + WELL_OVERLAP,
-               ntaps[-1] + TAP_WIDTH + WELL_OVERLAP)
-    edge = snap(half + WELL_OVERLAP + HVI_MARGIN)
-    floor, ceiling = snap(-WELL_OVERLAP - HVI_MARGIN), snap(ntaps[-1] + TAP_WIDTH + WELL_OVERLAP + HVI_MARGIN)
-    layout.box(HVI, -edge, floor, edge, ceiling)
+    edge, floor, ceiling = layout.wells(ntaps, half)
 
     # TRUNKS
     # Both trunks of a pair span the same heights, so the two sides carry equal wiring.
