@@ -25,6 +25,9 @@ xdut vdd 0 inp inn outp outn vocm mode pd railfda
 .include sar_load.inc
 
 .nodeset v(xdut.xcmfb.cmi)={vdd-1.4} v(xdut.xcmfb.cmd)={vdd-1.4} v(xdut.cmc)={vdd-1.2}
+* The loop's own nodes start at VOCM too: at ss, -40 C, 3.0 V, res low in low power, one
+* mismatch draw of the schematics found no operating point from 0 V without them.
+.nodeset v(outp)=1.65 v(outn)=1.65 v(inp)=1.65 v(inn)=1.65
 
 .control
 set num_threads=1

@@ -115,6 +115,11 @@ Loop bench operating point at ss_cold
 
 With the slow path, the loop bench's operating point failed at ss_cold in fast mode: dynamic and true gmin stepping and source stepping all failed from 0 V on the integrator. The loop and gain benches now give the integrator, the load's diode and cmc nodesets near where they settle, and with the clamps gone every corner converges in every view.
 
+Gain bench operating point at a crossing
+---------------------------------------
+
+In the crossings run, the schematic run of the gain bench found no operating point in one of its two mismatch draws at ss, -40 C, 3.0 V, res low in low power: gmin stepping, source stepping and the transient operating point all failed, with every node at NaN, and ``make crossings`` exited 1 although each table cell had its other draw. The bench closes the loop at DC through 1 GH, and only the CMFB's nodes had nodesets. With the outputs and inputs also set to start at 1.65 V the same draw converges (107.3 dB), and the 60 draws of the CI row at tt give the same figures to 1e-7 dB.
+
 Stress in the redrawn first stage
 ---------------------------------
 
