@@ -37,19 +37,21 @@ The corners are in ``benches/crossings.toml``, which includes the sign-off confi
 The runs
 --------
 
-``make crossings`` makes two runs, here of the sources committed with this file, on 2026-12-25, in 18 minutes on 8 cores for both:
+``make crossings`` makes two runs, here of the sources committed with this file, on 2026-12-25, in 35 minutes on 8 cores for both, while the datasheet's ripple bench shared the machine:
 
-- extracted: the first stage, the CMFB and the bias extracted from their layouts by the sign-off, and the output stage and the compensation as schematics.
+- extracted: all five blocks extracted from their layouts by the sign-off.
 - schematic: the same commands with ``--schematic``, every block as schematic.
+
+The first run of the target on these sources exited 1: in the schematic view the gain bench found no operating point in one of its two draws at ss_cold_rlow in low power, although each table cell had its other draw. The gain bench now starts its loop's nodes at VOCM (doc/failures.rst, section "Gain bench operating point at a crossing"), and the run recorded here is the second, whole, run.
 
 The tables below are written by ``tools/crossings_table.py``, which ``make crossings`` calls, from the ``values.csv`` of each run. Each cell is the worst value of the row at that crossing, over both modes, every supply and VOCM point of the ICMR and output common-mode benches, and both seeds where the row has a mismatch run. The target ends with an error if any cell stated over the ranges misses or has no figure.
 
 Result
 ------
 
-Every row is met at every crossing in both runs, and ``make crossings`` exits 0. The closest figures on the extracted blocks are the unity-gain phase margin, 60.1 deg at ss_cold_rlow in fast mode, the common-mode margin, 63.0 deg at ss_cold_rlow in low power, the output stage's open-loop HD3, -70.9 dB against -57 dB at ff_hot_rlow, the lowest PMOS cascode current in the function staircase, 1.22 uA against 1 uA at ff_cold_rhigh in low power, the start-up time, 6.7 us against 10 us at ff_cold_rhigh in low power, and the 0.1 % settling time, 49.8 ns against the stretch limit of 60 ns at ff_hot_rhigh. The output common mode is within 0.12 mV of VOCM without mismatch and within 2.9 mV in the draws. The gain drop over input common mode at 3.0 V is at most 1.63 dB (ff_hot_rlow, fast), against 10.2 dB at that crossing in the first cut.
+Every row is met at every crossing in both runs, and ``make crossings`` exits 0. The closest figures on the extracted amplifier are the unity-gain phase margin, 60.4 deg at ss_cold_rlow in fast mode (62.5 deg on the schematic), the common-mode margin, 63.4 deg at ss_cold_rlow in low power (66.9 deg), the output stage's open-loop HD3, -70.4 dB against -57 dB at ff_cold_rhigh, the lowest PMOS cascode current in the function staircase, 1.23 uA against 1 uA at ff_cold_rhigh in low power, the start-up time, 6.7 us against 10 us at ff_cold_rhigh in low power, the 0.1 % settling time, 52.2 ns against the stretch limit of 60 ns at ff_hot_rhigh, and the input noise, 11.06 nV/rtHz against the stretch limit of 12 at ff_hot_rlow. The output common mode is within 0.12 mV of VOCM without mismatch and within 1.7 mV in the draws. The gain drop over input common mode at 3.0 V is at most 1.63 dB (ff_hot_rlow, fast).
 
-The supply current reaches 5.19 mA in fast mode and 1.19 mA in low power at ff_hot_rlow, 1.54 and 1.55 times its tt figure. The constant-gm bias sets gm by a res_high_po resistor, so its current goes as 1/(mu R^2), and at 125 C with res low both terms raise it. A supply-current limit over the whole range would ask for a bias that trades constant gm for constant current, which the specification does not ask for, so the rise is noted for the datasheet.
+The supply current reaches 5.21 mA in fast mode and 1.20 mA in low power at ff_hot_rlow, 1.54 and 1.56 times its tt figure. The constant-gm bias sets gm by a res_high_po resistor, so its current goes as 1/(mu R^2), and at 125 C with res low both terms raise it. A supply-current limit over the whole range would ask for a bias that trades constant gm for constant current, which the specification does not ask for, so the rise is noted for the datasheet.
 
 .. include:: crossings_tables.rst
 

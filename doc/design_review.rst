@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted and the others as schematics. The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 from the clean-clone CI run of the same day with stage 1, the CMFB and the bias extracted (1643 s). That run repeats the older rows' verdicts. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted (all five since the output stage and the compensation were drawn). The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 and E1 from the clean-clone CI run of the same day with all five blocks extracted (2041 s), unless the row says otherwise. That run repeats the older rows' verdicts. E1 was found while drawing the compensation. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -141,12 +141,12 @@ The plan of railfda was reviewed against the specification before design work be
      - The start-up bench's grounded-source case (input common mode 0.55 V) ended 9.6 mV above VOCM at ss_hot_rlow in fast mode, 0.4 mV inside the start-up band. A bench of the settled output common mode read -18.0 to +4.0 mV at tt over input common mode 0.6 to 2.6 V, because the stage 1 tail follows its Vds.
      - high
      - A tenth of the pair and the tail feeds the pb diode, so the fixed folding sources carry half the tail current whatever the input common mode. The CMFB tail and its local diode sit under nbc cascodes, at one Vds. The CMFB's load diodes sit in the steered sources' island. A slow integrating path in the CMFB divides what ratio error is left (V5).
-     - Rows ``ocm`` (within 5 mV at every corner, both modes, 3.0 and 3.6 V, input common mode 0.6, 1.65 and 2.6 V, VOCM 1.5, 1.65 and 1.8 V) and ``ocm_mismatch`` (within 10 mV at every one of 30 seeds at tt). CI run: worst 0.10 mV (ss_hot_rlow, fast, 3.0 V) and worst -2.50 mV (low power, seed 28). The crossings run: see doc/crossings.rst.
+     - Rows ``ocm`` (within 5 mV at every corner, both modes, 3.0 and 3.6 V, input common mode 0.6, 1.65 and 2.6 V, VOCM 1.5, 1.65 and 1.8 V) and ``ocm_mismatch`` (within 10 mV at every one of 30 seeds at tt). CI run: worst 0.10 mV (ss_hot_rlow, fast, 3.0 V) and worst 3.27 mV (fast, seed 13). The crossings run: see doc/crossings.rst.
    * - W2
      - The class-AB stacks copied the output nfet from 5 um fingers against 10 um and the output pfet from 12.2 um fingers against 15 um.
      - medium
      - The output pfet is 32 fingers of 12 um and its replica two of them. The nfet replica is one of the output nfet's 10 um fingers. The floating devices' replicas were whole fingers already.
-     - The supply and output-stage rows at every corner in the CI run (3.38 and 0.768 mA at tt; open-loop HD3 worst -72.0 dB at ss_cold).
+     - The supply and output-stage rows at every corner in the CI run (3.39 and 0.770 mA at tt; open-loop HD3 worst -71.0 dB at ss_cold).
    * - W3
      - ``make crossings`` exited non-zero on the supply-current rows, which the specification states at tt alone.
      - low
@@ -161,7 +161,7 @@ The plan of railfda was reviewed against the specification before design work be
      - A 30 mV sine on VDD in the function bench at tt raised the sampled error to 0.03 to 0.15 %FS in fast mode and 0.19 to 0.32 %FS in low power for ripple between 20 and 200 MHz, in proportion to the code.
      - medium
      - The path was found by probing (doc/failures.rst): above the CMFB's crossover the output common mode follows the output pfets' sources, and the two SAR switches, unequal at the top code, turn it into a plate difference; in low power the class-AB split under load moves the halves apart by itself. The repair is left to later work.
-     - The datasheet's ripple bench (``make datasheet``, ``benches/ripple.sp``), VDD and VSS apart, both modes, tt, all five blocks extracted: RIPPLE_FIGURES
+     - The datasheet's ripple bench (``make datasheet``, ``benches/ripple.sp``), VDD and VSS apart, both modes, tt, all five blocks extracted: at 30 mV peak the sampled error reaches 0.33 %FS from VDD and 0.37 %FS from VSS in fast mode (100 to 300 MHz), and 0.41 and 0.53 %FS in low power (50 MHz); under 0.006 %FS at 1 MHz. The case stays open.
    * - V1
      - Mirror references in islands of other lengths than their mirrors: a review run on the first stage as drawn read +15 % for the tail and +20 % for the sinks against the nb diode, and -30 % for the fixed folding sources against the pb diode.
      - high
@@ -176,17 +176,17 @@ The plan of railfda was reviewed against the specification before design work be
      - More loop gain alone could not close the common-mode error: a wider pair had cost 12 deg of common-mode margin.
      - high
      - The causes are removed (W1), and the slow path adds about 40 dB of DC gain below 1 MHz while the error pair keeps the crossover.
-     - ``ocm_mismatch`` and ``pm_cm`` in the CI run (worst -2.50 mV (low power, seed 28); common-mode margin at least 61.4 deg, ff_cold, low power).
+     - ``ocm_mismatch`` and ``pm_cm`` in the CI run (worst 3.27 mV (fast, seed 13); common-mode margin at least 62.0 deg, ff_cold, low power).
    * - V4
      - Drawing stage 1 moved the common-mode margin and not its own locked row, the DC gain.
      - medium
-     - The CMFB's configuration holds the common-mode margin on the drawn CMFB, and the bias's holds the PSRR from VDD over 30 seeds on the drawn bias. The output stage and compensation configurations hold the unity-gain margin on their schematics until they are drawn, listed in signoff/pending.
-     - ``signoff/railfda_cmfb.toml`` (63.7 deg at ff_cold in low power) and ``signoff/railfda_bias.toml`` (69.7 dB at the worst of 30 seeds) in CI.
+     - The CMFB's configuration holds the common-mode margin on the drawn CMFB, and the bias's holds the PSRR from VDD over 30 seeds on the drawn bias. The output stage and compensation configurations hold the unity-gain margin on their drawn blocks.
+     - ``signoff/railfda_cmfb.toml`` (63.8 deg at ff_cold in low power), ``signoff/railfda_bias.toml`` (69.3 dB at the worst of 30 seeds), ``signoff/railfda_outstage.toml`` (65.0 deg at ff_cold in fast mode) and ``signoff/railfda_comp.toml`` (66.3 deg at ff_cold in low power) in CI.
    * - V5
      - With the replica and the cascoded CMFB tail, the reviewer of the change read 13.5 mV of sigma over 30 seeds at tt in fast mode, worst 34.6 mV, against a 10 mV target: 1 % of ratio error in a 240 uA path moves the output common mode by about 4 mV, and each new local reference adds about 1.5 % of current sigma.
      - high
      - The CMFB's slow path (doc/failures.rst has its five versions).
-     - ``ocm_mismatch`` in the CI run (worst -2.50 mV (low power, seed 28)). Outside CI, 30 seeds at ff, 125 C, 3.0 V, res low on the schematic: 1.26 mV of sigma, worst 3.6 mV.
+     - ``ocm_mismatch`` in the CI run (worst 3.27 mV (fast, seed 13)). Outside CI, 30 seeds at ff, 125 C, 3.0 V, res low on the schematic: 1.26 mV of sigma, worst 3.6 mV.
    * - V6
      - The output common-mode bench was judged by no row.
      - low
@@ -231,9 +231,9 @@ The plan of railfda was reviewed against the specification before design work be
      - The slow path's crossover near 1 to 2 MHz let a 10 mV VOCM step overshoot 17 % at ff_cold in fast mode, more than the double-injection margin implies.
      - low
      - The degenerated slow path lowers the crossover. A lower one again costs start-up time (7.4 us with half the slow pair's gm, 9.0 us with twice XCi, both without degeneration), so it stays.
-     - cmloop in the CI run: the step overshoots up to 17.7 % at ff_cold in fast mode on the extracted blocks (13.7 % on the schematic), while double injection reads 61.4 deg or more. The step no longer reads higher than double injection at every corner, as R5 once found.
+     - cmloop in the CI run: the step overshoots up to 17.0 % at ff_cold in fast mode on the extracted blocks (13.7 % in the schematic run), while double injection reads 62.0 deg or more. The step no longer reads higher than double injection at every corner, as R5 once found.
    * - E1
      - Magic's extraction adds the coupling of each MIM capacitor's met4 top plate to its met3 bottom plate across the capm area, in parallel with the capacitor (121 fF beside each 2.74 pF Miller capacitor, 138 fF beside each 3.2 pF low-power capacitor), where the capm dielectric is already the capacitor. The extracted Miller capacitance is 4.4 % high.
      - low
-     - None in the design. The extracted unity-gain bandwidth reads a few percent low, on the safe side of its row, and the phase margin a few tenths of a degree high against at least 9.8 deg to spare. The datasheet states it.
+     - None in the design. The extracted unity-gain bandwidth reads a few percent low, on the safe side of its row, and the phase margin a few tenths of a degree high against at least 9.0 deg to spare. The datasheet states it.
      - The compensation's configuration in the CI run, and the loop bench at tt with the compensation extracted and as schematic (69.07 against 68.64 deg, 77.4 against 80.6 MHz in fast mode).

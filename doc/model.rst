@@ -71,19 +71,19 @@ Each device's gm, thermal noise factor gamma_i and flicker density S_f,i come fr
 Against the transistors
 -----------------------
 
-The figures below come from the model bench in the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-25 (``signoff run signoff/railfda.toml``, with stage 1, the CMFB and the bias extracted and the output stage and the compensation as schematics), and the transistor figures from the rows of the same run; ``make model-table`` writes the table from that run folder. The settling time is the one comparison that a row holds (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS.
+The figures below come from the model bench in the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-25 (``signoff run signoff/railfda.toml``, with all five blocks extracted from their layouts), and the transistor figures from the rows of the same run; ``make model-table`` writes the table from that run folder. The settling time is a row of the specification (``model_settle``, at most 15 %). Both track errors are project rows at the sampled error's limit of 0.1 %FS, and the noise is the project row ``model_noise`` (within 15 % of ``.noise`` at 1 MHz in fast mode).
 
 .. include:: model_tables.rst
 
-The model's parameters at tt, fast mode, are A0 = 93.3 dB with the network loading the outputs, a unity-gain frequency of 79.2 MHz, p2 at 188 MHz, Cc = 5.52 pF, gm1 = 2.75 mS, I_slew = 401 uA and beta = 0.339.
+The model's parameters at tt, fast mode, are A0 = 93.2 dB with the network loading the outputs, a unity-gain frequency of 75.3 MHz, p2 at 181 MHz, Cc = 5.77 pF, gm1 = 2.73 mS, I_slew = 398 uA and beta = 0.339. Cc is read from the extracted compensation, which Magic gives 4.4 % more than the drawn MIM capacitors hold (the design review's finding E1), so omega_u Cc and the slew current carry the same excess and the loop's figures do not move with it. The noise parameters at tt are gm = 3.23, 2.09, 2.64 and 4.47 mS and gamma = 2.01, 0.63, 0.64 and 1.33 for the pair, the fixed and steered folding sources and the sink.
 
 Where they part:
 
-- Settling. The model is 3.0 to 8.7 % slow at every corner. It leaves out the nulling zero, the class-AB output stage's own slew limit and every pole above p2. These runs do not separate their shares.
-- Track error. The model reads 12 to 27 % below the transistors, at 0.002 to 0.012 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
-- gm1. omega_u Cc gives 2.75 mS at tt against 3.23 mS for the pair alone, because the output pole and the folding node already take phase and gain at omega_u. The loop uses omega_u Cc, so that the unity-gain frequency is the measured one. The noise uses the pair's own gm.
-- THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.5 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), within 1.6 dB at tt, and within 12 dB at ff_cold, where both are below -120 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
-- Noise. The model gives 0.55 to 0.6 of the .noise figure. It counts only the channel thermal noise of the pair, the folding sources and the sinks, with gamma = 2/3. The noise-density bench of ``make datasheet`` reads 43.0 nV/rtHz at 10 kHz and 8.86 nV/rtHz at 1 MHz at tt in fast mode. If the excess at 10 kHz is taken as pure 1/f noise, flicker noise still gives 4.2 nV/rtHz at 1 MHz, and the white part is 7.8 nV/rtHz, of which the 50 ohm sources give 1.3 nV/rtHz. The model's 5.1 nV/rtHz is then two thirds of the amplifier's own white noise, which points at a larger excess noise factor in the kit's models than gamma = 2/3. We have not split the MOSFET noise further, because ngspice itemises only the resistors' noise in this netlist. No row reads the model's noise, and the datasheet quotes the transistor figure.
+- Settling. The model is 3.2 to 7.8 % slow at every corner. It leaves out the nulling zero, the class-AB output stage's own slew limit and every pole above p2. These runs do not separate their shares.
+- Track error. The model reads from 24 % below to 4 % above the transistors, at 0.002 to 0.012 %FS, where both are set by the gain error at the top code and not by settling. The transistor figure also holds the SAR switch's charge and the plate's own settling, which the model does not have.
+- gm1. omega_u Cc gives 2.73 mS at tt against 3.23 mS for the pair alone, because the output pole and the folding node already take phase and gain at omega_u. The loop uses omega_u Cc, so that the unity-gain frequency is the measured one. The noise uses the pair's own gm.
+- THD. HD2 cancels in the differential output up to matching, so the model's differential THD is its closed-loop HD3. It agrees within 0.5 dB at the three corners where THD is highest (ss_hot, ss_cold and ss_hot_rlow), within 2.9 dB at tt, and within 9.2 dB at ff_cold, where both are below -118 dB. The open-loop harmonics are read at 1 MHz and taken as flat with frequency.
+- Noise. The model reads 1.7 to 2.3 % below ``.noise`` at every corner. At tt it gives 8.69 nV/rtHz against 8.86: the channel thermal noise of the four devices gives 7.0 nV/rtHz, their flicker 5.0 nV/rtHz at 1 MHz and the 50 ohm sources 1.3 nV/rtHz. The sink, a g5v0d10v5 nfet with 1.4 times the pair's gm, gives more flicker (4.0 nV/rtHz referred to the input) than the native pair (2.3 nV/rtHz). The pair's gamma of 2.0 is what the kit's model gives for the native device at this bias, far from the long-channel 2/3. The 2 % left lies in what the model leaves out (the cascodes, the mirror diodes and the output stage); these runs do not split it. The datasheet quotes the transistor figure.
 
 Records too long for CI come from the model at tt, with the transistor points that the sign-off run makes (``make plots``, which runs ``tools/model_records.py``):
 
