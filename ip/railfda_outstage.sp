@@ -5,7 +5,7 @@
 * OUTPUT DEVICES
 * 0.82 mA per side at rest, gm/ID 7 to 8 each, so gm2 is about 12 mS per side. L 0.8u
 * keeps the output stage gain near 38 dB without the gate load of L 1u.
-XMop OUTP pgate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.8 nf=32 ad=55.68 as=57.42 pd=393.3 ps=405.6   $ output pfet, gm2 near 12 mS per side, 12 um fingers so that its replica is two of them; 820 uA, gm/ID 7.0 at L 0.8u, table tt
+XMop OUTP pgate_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.8 nf=32 ad=55.68 as=57.42 pd=393.3 ps=405.6   $ output pfet, gm2 near 12 mS per side, 12 um fingers so that its replica is two of them; 820 uA, gm/ID 7.2 at L 0.8u, table tt
 XMon OUTP ngate_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.8 nf=32 ad=23.2 as=23.93 pd=169.3 ps=174.6   $ output nfet, gm2 near 12 mS per side, 5 um fingers so that its replica is two of them, a unit with its source at both ends; 820 uA, gm/ID 7.8 at L 0.8u, table tt
 XMnp OUTN pgate_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=0.8 nf=32 ad=55.68 as=60.9 pd=393.3 ps=430.2   $ as XMop
 XMnn OUTN ngate_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.8 nf=32 ad=23.2 as=25.38 pd=169.3 ps=185.2   $ as XMon
@@ -13,8 +13,8 @@ XMnn OUTN ngate_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.8 nf=32 ad=23.2
 * FLOATING CLASS-AB CONTROL
 * Each pair shares the 0.33 mA of its summing branch, about half each at rest.
 * The pfet sits in an n-well tied to its source, as its replica does.
-XMfnp pgate_p iabn ngate_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.8 nf=6 ad=7.83 as=15.66 pd=55.74 ps=111.5   $ floating nfet, shares the summing branch current; 156 uA, gm/ID 10.6 at L 0.8u, table tt
-XMfpp ngate_p iabp pgate_p pgate_p sky130_fd_pr__pfet_g5v0d10v5 w=144 l=0.8 nf=12 ad=20.88 as=31.32 pd=147.5 ps=221.2   $ floating pfet, in an n-well tied to its source; 178 uA, gm/ID 9.4 at L 0.8u, table tt
+XMfnp pgate_p iabn ngate_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.8 nf=6 ad=7.83 as=15.66 pd=55.74 ps=111.5   $ floating nfet, shares the summing branch current; 168 uA, gm/ID 10.2 at L 0.8u, table tt
+XMfpp ngate_p iabp pgate_p pgate_p sky130_fd_pr__pfet_g5v0d10v5 w=144 l=0.8 nf=12 ad=20.88 as=31.32 pd=147.5 ps=221.2   $ floating pfet, in an n-well tied to its source; 151 uA, gm/ID 10.0 at L 0.8u, table tt
 XMfnn pgate_n iabn ngate_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.8 nf=6 ad=7.83 as=15.66 pd=55.74 ps=111.5   $ as XMfnp
 XMfpn ngate_n iabp pgate_n pgate_n sky130_fd_pr__pfet_g5v0d10v5 w=144 l=0.8 nf=12 ad=20.88 as=31.32 pd=147.5 ps=221.2   $ as XMfpp
 
