@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted (all five since the output stage and the compensation were drawn). The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 and E1 from the clean-clone CI run of the same day with all five blocks extracted (2041 s; the last clean-clone run, 1576 s, repeats its figures to 1e-7 dB), unless the row says otherwise. That run repeats the older rows' verdicts. E1 was found while drawing the compensation. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
+The plan of railfda was reviewed against the specification before design work began, and the plan was fixed for every finding. A second review of the plan added four cases (S1 to S4). A review of the first cut added C1 to C4, and a reviewer who had no part in the new cascode bias read it against the specification and the plan and added B1 to B3. The review of the drawn first stage and of the plan for the other blocks added W1 to W5 and V1 to V4. The reviewers of the change that answered them (bias as currents, the tail replica, the CMFB's slow path) added V5 to V11, and a reviewer of the whole change added X1 to X3. The table keeps each case as we now hold it: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" means ``signoff run signoff/railfda.toml``, which runs every bench at the five locked corners (tt, ss_hot, ff_cold, ss_cold and ss_hot_rlow) with the drawn blocks extracted (all five since the output stage and the compensation were drawn). The figures of R5 to R10 come from the runs of 2026-12-24 on the schematic, when those cases were closed; the figures of R1 to D4 come from the CI run of 2026-12-25 with the extracted first stage, before the CMFB and the bias were drawn, unless the row says otherwise, and those of W1 to X3 and E1 from the clean-clone CI run of the same day with all five blocks extracted (2041 s; the last clean-clone run, 1548 s, repeats its figures to 1e-7 dB), unless the row says otherwise. That run repeats the older rows' verdicts. E1 was found while drawing the compensation. The schematic run is the same benches with ``signoff sim ... --schematic`` at the five corners, on the same day. The crossings run is ``make crossings``, recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1

@@ -142,7 +142,7 @@ The test command, which CI runs through `.ci/run`:
 make test
 ```
 
-It builds the gm/ID tables, runs the pytest cases, draws the five blocks, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last CI run of `.ci/run` on a clean clone with an empty HOME took 1576 s on 8 cores (2026-12-25), within the specification's aim of 30 minutes. The main configuration takes 1418 s of it (1199 s of rows and 219 s of planted faults). An earlier clean-clone run of the same day, on the same circuits and benches but for the gain bench's nodesets, took 2041 s, with 1598 s of rows; its figures, which the tables above give, agree with the last run's to 1e-7 dB, and these runs do not show why their times differ. With all five blocks extracted finger by finger the transients run several times slower than on the schematics, and the 30-seed THD row alone makes 30 of them. A two-core run was not made; cutting CI to fit two cores is the next open issue.
+It builds the gm/ID tables, runs the pytest cases, draws the five blocks, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last CI run of `.ci/run` on a clean clone with an empty HOME took 1548 s on 8 cores (2026-12-25), within the specification's aim of 30 minutes. The main configuration takes 1396 s of it (1199 s of rows and 197 s of planted faults). An earlier clean-clone run of the same day, on the same circuits and benches but for the gain bench's nodesets, took 2041 s, with 1598 s of rows; its figures, which the tables above give, agree with the last run's to 1e-7 dB, and these runs do not show why their times differ. With all five blocks extracted finger by finger the transients run several times slower than on the schematics, and the 30-seed THD row alone makes 30 of them. A two-core run was not made; cutting CI to fit two cores is the next open issue.
 
 The main job, on a fresh machine:
 
