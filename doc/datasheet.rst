@@ -75,7 +75,7 @@ Operating conditions
      - static levels, decoded by inverters inside the blocks
    * - load per output
      - 2 pF behind a SAR sampling switch, and the gain-of-two network
-     - see the application circuit
+     - see the application circuit; a single nfet switch with its body on VSS fails at ss_cold
 
 railfda has no clocked logic. MODE and PD are static levels, buffered by g5v0d10v5 inverters inside the blocks that use them, so there is no RTL, no reset test and no digital flow.
 
@@ -158,24 +158,24 @@ The drawn blocks, stage 1 (104.8 x 134.2 um), the CMFB (109.7 x 130.9 um), the b
 Application circuit
 -------------------
 
-railfda is characterised in a gain of two. Each source reaches its input through 50 ohm and one 2 kohm res_high_po unit, and two units in series run from each output back to the opposite input. Each output drives a SAR sampling switch, two g5v0d10v5 nfets of W 40 um and L 0.5 um in one isolated p-well tied to their midpoint, into 2 pF of cap_mim_m3_1. The switch gate swings from 0 to 3.3 V. The SAR tracks for 100 ns at 2.5 MS/s in fast mode and for 1 us at 500 kS/s in low power.
+railfda is characterised in a gain of two. Each source reaches its input through 50 ohm and one 2 kohm res_high_po unit, and two units in series run from each output back to the opposite input. Each output drives a SAR sampling switch, two g5v0d10v5 nfets of W 40 um and L 0.5 um in one isolated p-well tied to their midpoint, into 2 pF of cap_mim_m3_1. The switch gate swings from 0 to 3.3 V. The sampled-error figures need this switch. A single g5v0d10v5 nfet with its body on VSS and its gate at 3.3 V stops conducting near the top of the swing at ss_cold, and the plates then fail to reach the top code within the track, in both modes. The SAR tracks for 100 ns at 2.5 MS/s in fast mode and for 1 us at 500 kS/s in low power.
 
 The closed-loop gain is set by the ratio of the feedback resistors. The 1 by 5 um units of the benches move that ratio by 1 to 3 % in a mismatch draw, far more than the 0.1 %FS sampled-error limit. A system that needs the gain to that accuracy must draw larger, interleaved units or calibrate the gain. The amplifier's own gain error in this loop is 0.006 % at tt, as the model gives it from the clean-clone run.
 
 Power-down and mode change
 --------------------------
 
-With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``), and so does the whole amplifier (``powerdown_amplifier``). In power-down the CMFB's integrator is tied to its load's diode, so the slow path starts from its balance when PD is released. In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.81 nA. When PD is asserted the outputs jump to the level of the feedback network, and the charge that this moves has to settle before the current reaches that figure. Most of it sits on the free plates of the low-power compensation capacitors, which the holders keep at vhold in fast mode and then recharge. Before vhold was held at VDD in power-down, only the output pfet's replica diode fed that charge, in subthreshold, and the current fell about as 1/t (466 nA at 2 us, 38 nA at 20 us, 2.4 nA at 200 us). With vhold held, the same charge flows within a few microseconds. In a 200 us run of the power-down bench's circuit outside CI (tt, fast mode, all five blocks extracted), averaged over windows around each time:
+With PD high every current of the bias is off, the output devices are held off and the outputs float. The bias block draws under 1 uA with PD high at every corner (project row ``powerdown``), and so does the whole amplifier (``powerdown_amplifier``). In power-down the CMFB's integrator is tied to its load's diode, so the slow path starts from its balance when PD is released. In the power-down transient (``benches/powerdown.sp``, ``signoff sim benches/datasheet.toml powerdown --corner tt``) the supply current read from the operating point with PD high is 0.81 nA. When PD is asserted the outputs jump to the level of the feedback network, and the charge that this moves has to settle before the current reaches that figure. Most of it sits on the free plates of the low-power compensation capacitors, which the holders keep at vhold in fast mode and then recharge. Before vhold was held at VDD in power-down, only the output pfet's replica diode fed that charge, in subthreshold, and the current fell about as 1/t (466 nA at 1 us, 38 nA at 19 us, 2.4 nA at 199 us). With vhold held, the same charge flows within a few microseconds. In a 200 us run of the power-down bench's circuit outside CI (tt, fast mode, all five blocks extracted, PD asserted at 1 us), averaged over windows around each time:
 
 .. list-table::
    :header-rows: 1
 
    * - time after PD
-     - 2 us
-     - 5 us
-     - 20 us
-     - 60 us
-     - 200 us
+     - 1 us
+     - 4 us
+     - 19 us
+     - 59 us
+     - 199 us
    * - supply current
      - 2.3 uA
      - 0.80 uA
@@ -183,7 +183,7 @@ With PD high every current of the bias is off, the output devices are held off a
      - 1.6 nA
      - 1.0 nA
 
-What remains after 20 us is the CMFB's integrator, tied to its load's diode in power-down, which settles the same way through a diode in subthreshold (2.0 nA at 20 us, 0.24 nA at 200 us). After PD is released the outputs are back within 0.1 % of their value in 1.51 us at tt; the CMFB's slow path sets most of that time. The bench was run at tt alone. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
+What remains after 19 us is the CMFB's integrator, tied to its load's diode in power-down, which settles the same way through a diode in subthreshold (2.0 nA at 19 us, 0.24 nA at 199 us). After PD is released the outputs are back within 0.1 % of their value in 1.51 us at tt; the CMFB's slow path sets most of that time. The bench was run at tt alone. The start-up rows hold the release from power-down and the supply ramp within 10 us at every corner.
 
 .. image:: plots/powerdown_tt.png
 

@@ -20,7 +20,7 @@ The plan of railfda was reviewed against the specification before design work be
    * - R2
      - The SAR switch with its body on VSS stops conducting near a 2.15 V output.
      - high
-     - The bench switch sits in an isolated p-well tied to its channel, and the error is read on the plate before the switch opens.
+     - The bench switch sits in an isolated p-well tied to its channel, and the error is read on the plate before the switch opens. The datasheet states that the sampled-error figures need this switch and that a single nfet with its body on VSS fails at ss_cold.
      - The function bench prints the bottom and top codes separately (``bottom_pct``, ``top_pct``) and the switch resistance at a 2.15 V output (``switch_kohm``, 0.49 kohm at tt). Run at every corner in both modes by the CI run.
    * - R3
      - HD3 divided by the loop gain at the fundamental, not at 3f, hides 10 dB of THD at ss_hot.
@@ -156,7 +156,7 @@ The plan of railfda was reviewed against the specification before design work be
      - After PD the supply current took about 200 us to settle (400 nA at 2 us, 34 nA at 20 us, 1.8 nA at 200 us), with the node that held the charge not traced.
      - low
      - Traced (doc/failures.rst): the free plates of the low-power capacitors, which jump with the outputs when PD is asserted, were recharged from vhold, and only the subthreshold replica diode fed vhold. A pfet on pdb (XMpsv) now holds vhold at VDD in power-down.
-     - A 200 us run of the power-down bench's circuit outside CI, all five blocks extracted, tt: 2.3 uA at 2 us, 4.6 nA at 20 us, 1.0 nA at 200 us, against 466, 38 and 2.4 nA before; the figures are in the datasheet. Row ``powerdown_amplifier`` holds the settled current in the CI run.
+     - A 200 us run of the power-down bench's circuit outside CI, all five blocks extracted, tt: 2.3 uA at 1 us after PD, 4.6 nA at 19 us, 1.0 nA at 199 us, against 466, 38 and 2.4 nA before; the figures are in the datasheet. Row ``powerdown_amplifier`` holds the settled current in the CI run.
    * - W5
      - A 30 mV sine on VDD in the function bench at tt raised the sampled error to 0.03 to 0.15 %FS in fast mode and 0.19 to 0.32 %FS in low power for ripple between 20 and 200 MHz, in proportion to the code.
      - medium

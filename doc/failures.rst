@@ -148,9 +148,9 @@ The p-tap rings around the compensation's nulling resistors first reached VSS on
 Supply current that took 200 us to settle after power-down
 ----------------------------------------------------------
 
-After PD was asserted, the supply current read about 400 nA at 2 us, 34 nA at 20 us and 1.8 nA at 200 us. A 200 us run of the power-down bench's circuit outside CI, with every block's VDD on its own source (tt, fast mode, stage 1, the CMFB and the bias extracted), put 389 nA of the 466 nA at 2 us and 35 of the 38 nA at 20 us in the output stage. There vhold rose from 2.51 V at 2 us to 2.72 V at 200 us. In power-down vhold was held only by the output pfet's replica diode XMrp1. When PD is asserted the outputs jump to the level of the feedback network, and the free plates of the low-power capacitors, which the holders keep at vhold in fast mode, jump with them. The holders then recharge the plates from vhold, and XMrp1 feeds that charge from VDD in subthreshold, where its current is exponential in its voltage, so the current fell about as 1/t. The CMFB's integrator, tied to its load's diode in power-down, charged the same way with a smaller share (55 nA at 2 us, 2 nA at 20 us).
+After PD was asserted, the supply current read about 400 nA at 2 us, 34 nA at 20 us and 1.8 nA at 200 us. A 200 us run of the power-down bench's circuit outside CI, with every block's VDD on its own source (tt, fast mode, stage 1, the CMFB and the bias extracted), put 389 nA of the 466 nA at 1 us after PD and 35 of the 38 nA at 19 us in the output stage. There vhold rose from 2.51 V at 1 us to 2.72 V at 199 us. In power-down vhold was held only by the output pfet's replica diode XMrp1. When PD is asserted the outputs jump to the level of the feedback network, and the free plates of the low-power capacitors, which the holders keep at vhold in fast mode, jump with them. The holders then recharge the plates from vhold, and XMrp1 feeds that charge from VDD in subthreshold, where its current is exponential in its voltage, so the current fell about as 1/t. The CMFB's integrator, tied to its load's diode in power-down, charged the same way with a smaller share (55 nA at 1 us, 2 nA at 19 us).
 
-A pfet on pdb (XMpsv) now holds vhold at VDD in power-down, as XMpsp holds iabp, and the holders recharge the plates in a few microseconds. The same charge now flows sooner: in the same scratch run with all five blocks extracted the current reads 2.3 uA at 2 us, 4.6 nA at 20 us and 1.0 nA at 200 us, against 466, 38 and 2.4 nA before, and the release from power-down is unchanged (0.82 us at tt in the bias bench).
+A pfet on pdb (XMpsv) now holds vhold at VDD in power-down, as XMpsp holds iabp, and the holders recharge the plates in a few microseconds. The same charge now flows sooner: in the same scratch run with all five blocks extracted the current reads 2.3 uA at 1 us, 4.6 nA at 19 us and 1.0 nA at 199 us, against 466, 38 and 2.4 nA before, and the release from power-down is unchanged (0.82 us at tt in the bias bench).
 
 Model noise at 0.55 to 0.6 of .noise
 ------------------------------------
