@@ -30,8 +30,8 @@ save v(outp) v(outn) v(pd) v(vdd) i(vdd)
 
 * SUPPLY CURRENT WHILE DOWN
 * Taken from an operating point with PD high, which gives the settled leakage. In the
-* transient the current rings by a few uA between time steps, and its mean has not reached
-* the settled figure 199 us after PD is asserted.
+* transient the current rings by a few uA between time steps, and its mean is still hundreds
+* of nA when PD is released 5 us later.
 op
 let supply = v(vdd)
 alter vpd dc = $&supply
